@@ -23,8 +23,8 @@ cw_active     active     vss   25f    $ 250 um, to driver and comparator
 cw_discharge  discharge  vss   20f    $ 200 um, sequencer to divider
 cw_cmp_out    cmp_out    vss   15f    $ 150 um, comparator to sequencer
 cw_off_h      off_h      vss   15f    $ 150 um, driver to pump header
-cw_pha        pha        vss   40f    $ 400 um bus along the couplers
-cw_phb        phb        vss   40f    $ 400 um bus along the couplers
+cw_pha        pha        vss   10f    $ 100 um, driver to core
+cw_phb        phb        vss   10f    $ 100 um, driver to core
 cw_vout       vout       vss   30f    $ 300 um, pump to divider and pin
 cw_fb         fb         vss   5f     $ 50 um, divider tap to comparator
 cw_vref       vref       vss   20f    $ 200 um from the pin

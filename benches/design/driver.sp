@@ -31,8 +31,8 @@ Rrun     run_source    run       50
 Xdut     vddl vdd 0 pump_clk run active pha phb off_h  clock_driver
 
 * phase buses and header route, as at the top level
-Cwire_pha    pha     0  40f
-Cwire_phb    phb     0  40f
+Cwire_pha    pha     0  10f
+Cwire_phb    phb     0  10f
 Cwire_off_h  off_h   0  15f
 
 * pump and its output load

@@ -23,8 +23,8 @@ Rrun         run_source     run        50
 Xdriver      vddl vdd 0 pump_clk run active pha_drive phb_drive off_h  clock_driver
 Vmeter_a     pha_drive      pha        0
 Vmeter_b     phb_drive      phb        0
-Cwire_pha    pha            0          40f
-Cwire_phb    phb            0          40f
+Cwire_pha    pha            0          10f
+Cwire_phb    phb            0          10f
 Cwire_off_h  off_h          0          15f
 Xpump        vdd_pump 0 pha phb off_h vout  pump_core
 
@@ -71,6 +71,7 @@ let sub_fwd_v         = -10
 let nwell_fwd_v       = -10
 let pull_body_fwd_v   = -10
 let pass_body_fwd_v   = -10
+let pass_fwd          = vector(8)*0 - 10
 let clamp_body_fwd_v  = -10
 let out_body_fwd_v    = -10
 let mim_max_v         = 0
@@ -200,17 +201,26 @@ foreach run 1 2 3
     if junction > pass_body_fwd_v
       let pass_body_fwd_v = junction
     end
+    let slot = index - 1
+    if junction > pass_fwd[slot]
+      let pass_fwd[slot] = junction
+    end
     let index = index + 1
   end
   if nwell_run > nwell_fwd_v
     let nwell_fwd_v = nwell_run
   end
+  let slot = 6
   foreach node a1 b1
     let fwd = v(xpump.input) - v(xpump.$node)
     meas tran junction max fwd from=$&from to=$&to
     if junction > pass_body_fwd_v
       let pass_body_fwd_v = junction
     end
+    if junction > pass_fwd[slot]
+      let pass_fwd[slot] = junction
+    end
+    let slot = slot + 1
   end
   foreach node a4 b4
     let fwd = v(xpump.$node) - v(vout)
@@ -350,6 +360,12 @@ echo "nwell_fwd_v = $&nwell_fwd_v"
 echo "pull_body_fwd_v = $&pull_body_fwd_v"
 echo "pass_body_fwd_v = $&pass_body_fwd_v"
 echo "clamp_body_fwd_v = $&clamp_body_fwd_v"
+let slot = 0
+foreach name pass_fwd_2a_v pass_fwd_3a_v pass_fwd_4a_v pass_fwd_2b_v pass_fwd_3b_v pass_fwd_4b_v pass_fwd_1a_v pass_fwd_1b_v
+  let fwd = pass_fwd[slot]
+  echo "$name = $&fwd"
+  let slot = slot + 1
+end
 echo "out_body_fwd_v = $&out_body_fwd_v"
 echo "mim_max_v = $&mim_max_v"
 echo "mos_vgs_max_v = $&mos_vgs_max_v"
