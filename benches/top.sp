@@ -20,7 +20,9 @@ ven     en_source    0          pwl(0 0  {0.1u+en_delay} 0  {0.101u+en_delay} {v
 ren     en_source    en         50
 
 * reference through 10 kOhm
-vref    vref_source  0          1.2
+* vref_level moves the trip by a few mV to reach the other clock phase
+.param vref_level=1.2
+vref    vref_source  0          {vref_level}
 rref    vref_source  vref       10k
 
 * macro
@@ -28,6 +30,14 @@ xdut    vdd vddl 0 clk en vref vout ready   demand_boost
 
 * load
 .include load.inc
+
+* drain current of the upper discharge device
+* The divider's series resistor holds no ammeter, so a copy of it (the size of
+* Xdis_limit in spice/divider.tcl) is held at its voltage and its current read;
+* the figure then follows the resistor corner and temperature.
+edis_copy   dis_copy_top     0                vout  xdut.xdiv.dis_drain  1
+xdis_copy   dis_copy_top     dis_copy_bottom  0     sky130_fd_pr__res_high_po  w=1.41  l=42.2
+vdis_copy   dis_copy_bottom  0                0
 
 * KLU and a 0.25 ns step limit: the same vout within 0.1 mV of a 0.1 ns limit
 * at 2 us, tt, in less than half the CPU time
@@ -42,7 +52,7 @@ xdut    vdd vddl 0 clk en vref vout ready   demand_boost
 .save v(xdut.xcore.mid2b) v(xdut.xcore.mid3b) v(xdut.xcore.mid4b)
 .save v(xdut.xcore.xstage2a.gate) v(xdut.xcore.xstage3a.gate) v(xdut.xcore.xstage4a.gate)
 .save v(xdut.xcore.xstage2b.gate) v(xdut.xcore.xstage3b.gate) v(xdut.xcore.xstage4b.gate)
-.save v(xdut.xdiv.dis_mid) v(xdut.xdiv.discharge_h)
+.save v(xdut.xdiv.dis_drain) v(xdut.xdiv.dis_mid) v(xdut.xdiv.discharge_h) i(vdis_copy)
 .save v(xdut.xdiv.string_039) v(xdut.xdiv.string_064) v(xdut.xdiv.string_088)
 
 .control
@@ -51,6 +61,9 @@ set wr_vecnames
 run
 let pwr = -(v(vdd_source) * i(vvdd) + v(vddl_source) * i(vvddl))
 wrdata top.dat v(en) v(ready) v(vout) pwr
+let dis_id = i(vdis_copy)
+let dis_vds = v(xdut.xdiv.dis_drain) - v(xdut.xdiv.dis_mid)
+wrdata discharge.dat v(en) dis_id dis_vds
 
 * device stress, largest magnitude over the run: CLASS LABEL VOLTS
 * Classes are rated in scripts/post_top.tcl: MIM 5 V, 5 V MOS gate 5.5 V,
@@ -251,7 +264,7 @@ let stress = peak(v(vout), v(xdut.xdiv.string_088))
 echo "mim divider_comp4 $&stress" >> stress.txt
 let stress = peak(v(xdut.fb), zero)
 echo "mim divider_comp_fb $&stress" >> stress.txt
-let stress = peak(v(vout), v(xdut.xdiv.dis_mid))
+let stress = peak(v(xdut.xdiv.dis_drain), v(xdut.xdiv.dis_mid))
 echo "drain discharge_top $&stress" >> stress.txt
 let stress = peak(v(vdd), v(xdut.xdiv.dis_mid))
 echo "gate discharge_top $&stress" >> stress.txt

@@ -31,7 +31,9 @@ proc measure::read_wave {path} {
         set values [regexp -all -inline {\S+} $line]
         if {[llength $values] != $width} { measure::error "$path line $row has [llength $values] values, expected $width" }
         foreach name $names value $values {
-            if {![string is double -strict $value]} { measure::error "$path line $row: '$value' is not a number" }
+            if {![string is double -strict $value] || [catch {expr {abs($value) <= 1e308}} finite] || !$finite} {
+                measure::error "$path line $row: '$value' is not a number"
+            }
             lappend column($name) $value
         }
     }

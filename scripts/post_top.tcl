@@ -40,6 +40,19 @@ proc top::stress {path} {
     return [list $worst $worst_label]
 }
 
+# enable and disable times, and the logic threshold from the enable swing
+proc top::edges {time en} {
+    lassign [measure::extrema $time $en [lindex $time 0] [lindex $time end]] en_low en_high
+    if {$en_high - $en_low < 1.0} { measure::error "en never switches (swing [expr {$en_high - $en_low}] V)" }
+    set half [expr {0.5 * ($en_low + $en_high)}]
+
+    set t_enable [measure::crossing $time $en $half rise]
+    if {$t_enable eq ""} { measure::error "en never rises" }
+    set t_disable [measure::crossing $time $en $half fall $t_enable]
+    if {$t_disable eq ""} { measure::error "en never falls after it rises" }
+    return [list $t_enable $t_disable $half]
+}
+
 # figures from one run: en, ready and vout in volts, pwr in watts, time in s
 proc top::figures {wave} {
     variable missing
@@ -53,15 +66,7 @@ proc top::figures {wave} {
     set vout  [measure::column $wave v(vout)]
     set power [measure::column $wave pwr]
 
-    # logic threshold from the enable swing
-    lassign [measure::extrema $time $en [lindex $time 0] [lindex $time end]] en_low en_high
-    if {$en_high - $en_low < 1.0} { measure::error "en never switches (swing [expr {$en_high - $en_low}] V)" }
-    set half [expr {0.5 * ($en_low + $en_high)}]
-
-    set t_enable [measure::crossing $time $en $half rise]
-    if {$t_enable eq ""} { measure::error "en never rises" }
-    set t_disable [measure::crossing $time $en $half fall $t_enable]
-    if {$t_disable eq ""} { measure::error "en never falls after it rises" }
+    lassign [top::edges $time $en] t_enable t_disable half
     set t_start [expr {$t_disable - $window_us * 1e-6}]
     if {$t_start <= $t_enable} { measure::error "regulation window starts before enable" }
 
@@ -95,8 +100,34 @@ proc top::figures {wave} {
     return $result
 }
 
+# peak drain current of the upper discharge device after disable, and its
+# drain-source voltage at that moment: dis_id in A into the drain, dis_vds in V
+proc top::discharge_peak {wave} {
+    variable missing
+    set time [measure::column $wave time]
+    set en   [measure::column $wave v(en)]
+    set id   [measure::column $wave dis_id]
+    set vds  [measure::column $wave dis_vds]
+    lassign [top::edges $time $en] t_enable t_disable
+
+    set peak 0.0
+    set peak_vds ""
+    foreach t $time current $id voltage $vds {
+        if {$t >= $t_disable && $current > $peak} {
+            set peak $current
+            set peak_vds $voltage
+        }
+    }
+
+    # a stack that never draws current into the drain prints failing figures
+    if {$peak_vds eq ""} {
+        return [dict create dis_peak_ma $missing dis_peak_vds_v $missing]
+    }
+    return [dict create dis_peak_ma [expr {$peak * 1e3}] dis_peak_vds_v $peak_vds]
+}
+
 proc top::print {result} {
-    foreach name {vreg_v vreg_min_v vreg_max_v ripple_mv twake_us pwr_mw tdis_us stress_pct} {
+    foreach name {vreg_v vreg_min_v vreg_max_v ripple_mv twake_us pwr_mw tdis_us dis_peak_ma dis_peak_vds_v stress_pct} {
         puts [format "%s = %.6g" $name [dict get $result $name]]
     }
     puts "worst device voltage: [dict get $result stress_worst]"
@@ -106,6 +137,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set folder [expr {[llength $argv] ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]}]
     if {[catch {
         set result [top::figures [measure::read_wave [file join $folder top.dat]]]
+        set result [dict merge $result [top::discharge_peak [measure::read_wave [file join $folder discharge.dat]]]]
         lassign [top::stress [file join $folder stress.txt]] share label
         dict set result stress_pct $share
         dict set result stress_worst $label

@@ -10,9 +10,11 @@ Xshift     vddl      vdd          vss      discharge  discharge_h  discharge_hb 
 
 * discharge stack
 * The upper gate sits at VDD, so while off the lower device holds VDD less a
-* threshold and the upper one the rest (7 V at 9.4 V out). In the first 50 ns
-* of a discharge the upper one carries 1 to 2 mA at up to 8.8 V.
-Xdis_top   vout      vdd          dis_mid  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.08 as=1.08 pd=5.08 ps=5.08  $ 60 pF to 3.6 V in 0.6 us
+* threshold and the upper one the rest (7 V at 9.4 V out). The series resistor
+* keeps the upper device from carrying a high current at a high drain voltage,
+* a hot-carrier and snapback hazard: it peaks at about 0.5 mA and 4 V.
+Xdis_limit vout      dis_drain    vss  sky130_fd_pr__res_high_po w=1.41 l=42.2  $ 10.0 kOhm
+Xdis_top   dis_drain vdd          dis_mid  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.08 as=1.08 pd=5.08 ps=5.08  $ 60 pF to 3.6 V in 0.9 us
 Xdis_bot   dis_mid   discharge_h  vss      vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.08 as=1.08 pd=5.08 ps=5.08  $ same size as the upper one
 
 * string, 112 units of 16.1 kOhm, tap 15 units up

@@ -12,6 +12,10 @@ set tap        15
 set unit_w     0.69
 set unit_l     33.0
 
+# discharge current limit
+set limit_w    1.41
+set limit_l    42.2
+
 # compensation: segment {bottom top} in units and MIM side in um, bottom first
 set segments {
     {15  39  18.1}
@@ -34,6 +38,11 @@ proc node {index} {
     return [format string_%03d $index]
 }
 
+proc resistor_ohm {width length} {
+    # res_high_po: 325 Ohm/sq on the length grown by 0.247 um, and one head
+    return [expr {325.0 * ($length + 0.247) / $width + 345.8 / ($width + 0.156)}]
+}
+
 proc mim_ff {side} {
     # kit MIM: 2 fF/um2 on the drawn size grown by 0.15 um
     return [expr {2.0 * ($side + 0.15) * ($side + 0.15)}]
@@ -54,13 +63,16 @@ lappend lines {Xshift     vddl      vdd          vss      discharge  discharge_h
 lappend lines {}
 lappend lines {* discharge stack}
 lappend lines {* The upper gate sits at VDD, so while off the lower device holds VDD less a}
-lappend lines {* threshold and the upper one the rest (7 V at 9.4 V out). In the first 50 ns}
-lappend lines {* of a discharge the upper one carries 1 to 2 mA at up to 8.8 V.}
-lappend lines {Xdis_top   vout      vdd          dis_mid  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.08 as=1.08 pd=5.08 ps=5.08  $ 60 pF to 3.6 V in 0.6 us}
+lappend lines {* threshold and the upper one the rest (7 V at 9.4 V out). The series resistor}
+lappend lines {* keeps the upper device from carrying a high current at a high drain voltage,}
+lappend lines {* a hot-carrier and snapback hazard: it peaks at about 0.5 mA and 4 V.}
+lappend lines [format {Xdis_limit vout      dis_drain    vss  sky130_fd_pr__res_high_po w=%s l=%s  $ %.1f kOhm} \
+    $limit_w $limit_l [expr {[resistor_ohm $limit_w $limit_l] / 1e3}]]
+lappend lines {Xdis_top   dis_drain vdd          dis_mid  vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.08 as=1.08 pd=5.08 ps=5.08  $ 60 pF to 3.6 V in 0.9 us}
 lappend lines {Xdis_bot   dis_mid   discharge_h  vss      vss  sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.08 as=1.08 pd=5.08 ps=5.08  $ same size as the upper one}
 lappend lines {}
 
-set unit_ohm [expr {325.0 * ($unit_l + 0.247) / $unit_w + 345.8 / ($unit_w + 0.156)}]
+set unit_ohm [resistor_ohm $unit_w $unit_l]
 lappend lines [format {* string, %d units of %.1f kOhm, tap %d units up} $units [expr {$unit_ohm / 1e3}] $tap]
 lappend lines {* Units are equal and drawn the same way round (r0 up), so the ratio is a count}
 lappend lines {* and follows neither the resistor corner nor temperature.}

@@ -85,6 +85,10 @@ test read-garbled "a non-number fails" -body {
     measure::read_wave [case_file garbled.dat]
 } -returnCodes error -match glob -result {*not a number*}
 
+test read-nan "a NaN from a failed simulation fails" -body {
+    measure::read_wave [case_file discharge_nan.dat]
+} -returnCodes error -match glob -result {*'nan' is not a number*}
+
 test read-short-row "a short row fails" -body {
     measure::read_wave [case_file short_row.dat]
 } -returnCodes error -match glob -result {*expected 3*}
@@ -125,6 +129,30 @@ test top-discharge-never "no crossing prints a failing figure" -body {
 test top-no-enable "a run whose en never switches fails" -body {
     top::figures [measure::read_wave [case_file top_en_flat.dat]]
 } -returnCodes error -match glob -result {*en never switches*}
+
+# ---- discharge peak ----
+test discharge-peak-second "the higher pulse after disable, coming second, and the spike before disable ignored" -body {
+    set result [top::discharge_peak [measure::read_wave [case_file discharge_high_second.dat]]]
+    list [near [dict get $result dis_peak_ma] 0.9 1e-9] [near [dict get $result dis_peak_vds_v] 5.5 1e-9]
+} -result {1 1}
+
+test discharge-peak-first "the higher pulse after disable, coming first" -body {
+    set result [top::discharge_peak [measure::read_wave [case_file discharge_high_first.dat]]]
+    list [near [dict get $result dis_peak_ma] 0.9 1e-9] [near [dict get $result dis_peak_vds_v] 8.0 1e-9]
+} -result {1 1}
+
+test discharge-reversed "current out of the drain only prints failing figures" -body {
+    set result [top::discharge_peak [measure::read_wave [case_file discharge_reversed.dat]]]
+    list [dict get $result dis_peak_ma] [dict get $result dis_peak_vds_v]
+} -result {999 999}
+
+test discharge-no-current "a waveform without the drain current fails" -body {
+    top::discharge_peak [measure::read_wave [case_file top_ready_late.dat]]
+} -returnCodes error -match glob -result {*no vector 'dis_id'*}
+
+test discharge-missing "a missing discharge file fails" -body {
+    top::discharge_peak [measure::read_wave [case_file no_such_discharge.dat]]
+} -returnCodes error -match glob -result {*no waveform file*}
 
 # ---- device stress ----
 test stress-worst "worst share over classes, a negative voltage counted by size" -body {

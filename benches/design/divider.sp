@@ -23,7 +23,7 @@ cload    load_top     0          60p
 cgate    fb           0          80f
 
 .ic v(vout)=9.4
-.save v(vout) v(fb) v(discharge) i(vsense) v(xdiv.dis_mid) v(xdiv.string_039) v(xdiv.string_064) v(xdiv.string_088)
+.save v(vout) v(fb) v(discharge) i(vsense) v(xdiv.dis_drain) v(xdiv.dis_mid) v(xdiv.string_039) v(xdiv.string_064) v(xdiv.string_088)
 .tran 1n 3u
 
 .control
@@ -41,7 +41,7 @@ let segment_3 = v(xdiv.string_088) - v(xdiv.string_064)
 let segment_4 = v(vout) - v(xdiv.string_088)
 let mim_max_v = max(max(vecmax(segment_1), vecmax(segment_2)), max(vecmax(segment_3), vecmax(segment_4)))
 let fb_mim_max_v = vecmax(v(fb))
-let top_vds = v(vout) - v(xdiv.dis_mid)
+let top_vds = v(xdiv.dis_drain) - v(xdiv.dis_mid)
 let stack_top_max_v = vecmax(top_vds)
 let stack_bottom_max_v = vecmax(v(xdiv.dis_mid))
 

@@ -93,3 +93,36 @@ write_trip_ramp  [file join $here trip_ramp.dat] 8.96
 write_trip_ramp  [file join $here trip_ramp_never.dat] ""
 write_trip_stair [file join $here trip_stair_low_middle.dat] {8.97 8.95 8.99}
 write_trip_stair [file join $here trip_stair_low_first.dat] {8.95 8.99 8.97}
+
+# top bench discharge: en high 0.1 to 15.1 us, run ends at 20 us. A 3 mA spike
+# at 5 us comes before disable; after it, triangular pulses of 100 ns base peak
+# at 15.3 and 15.8 us. dis_vds holds 7 V before disable, then falls from 9 V
+# by 5 V a microsecond: 8 V at the first peak, 5.5 V at the second.
+proc write_discharge {path first_ma second_ma} {
+    set out [open $path w]
+    puts $out [format "%-14s %-14s %-14s %-14s" time v(en) dis_id dis_vds]
+    for {set step 0} {$step <= 2000} {incr step} {
+        set t [expr {$step * 10e-9}]
+        set us [expr {$t * 1e6}]
+        set en [expr {[ramp $us 0.1 0.101 0 1.8] - [ramp $us 15.1 15.101 0 1.8]}]
+        set ma 0.0
+        foreach {peak_us peak_ma} [list 5.0 3.0 15.3 $first_ma 15.8 $second_ma] {
+            set ma [expr {$ma + $peak_ma * max(0.0, 1.0 - abs($us - $peak_us) / 0.05)}]
+        }
+        set vds [expr {$us < 15.1 ? 7.0 : max(0.0, 9.0 - 5.0 * ($us - 15.1))}]
+        puts $out [format "%-14.6e %-14.6e %-14.6e %-14.6e" $t $en [expr {$ma * 1e-3}] $vds]
+    }
+    close $out
+}
+
+write_discharge [file join $here discharge_high_second.dat] 0.6 0.9
+write_discharge [file join $here discharge_high_first.dat] 0.9 0.6
+write_discharge [file join $here discharge_reversed.dat] -0.6 -0.9
+
+# a discharge file whose simulation gave a NaN current
+set out [open [file join $here discharge_nan.dat] w]
+puts $out "time v(en) dis_id dis_vds"
+puts $out "0 0 0 7"
+puts $out "1e-6 1.8 nan 7"
+puts $out "2e-6 0 1e-3 4"
+close $out
