@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 export PDK_ROOT
 export TMPDIR := /tmp
 
@@ -10,12 +11,14 @@ CORNER ?= tt
 VDD    ?=
 TEMP   ?=
 
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_GDS  := build/layout/pump_core.gds
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC     := build/logic/sequencer.spice
 CONFIGS   := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic sim test unit signoff pending layout drc lvs pex fit datasheet flow clean
+.PHONY: all logic sim test unit signoff pending layout drc lvs pex plot fit datasheet flow clean
 
 all: logic
 
@@ -36,14 +39,34 @@ sim: $(LOGIC)
 unit:
 	tclsh tests/all.tcl
 
-test: $(LOGIC)
+test: $(LOGIC) $(CORE_GDS)
 	tclsh scripts/test.tcl $(SIGNOFF_CONFIGS)
 
 pending:
 	@cat signoff/pending
 
+# ---- pump core layout: drawn by Magic, checked and extracted by signoff ----
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/pump_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl </dev/null
+
+drc: $(CORE_GDS)
+	signoff run signoff/pump_core.toml --only drc
+
+lvs: $(CORE_GDS)
+	signoff run signoff/pump_core.toml --only lvs
+
+pex: $(CORE_GDS)
+	signoff extract signoff/pump_core.toml pump_core
+
+plot: doc/pump_core.png
+
+doc/pump_core.png: $(CORE_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) pump_core $@ 900
+
 # ---- parts not built yet: each is listed in signoff/pending ----
-layout drc lvs pex fit datasheet flow:
+fit datasheet flow:
 	@echo "make $@: not built yet; listed in signoff/pending" >&2
 	@exit 1
 

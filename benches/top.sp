@@ -50,8 +50,8 @@ vdis_copy   dis_copy_bottom  0                0
 .save v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4)
 .save v(xdut.xcore.mid2a) v(xdut.xcore.mid3a) v(xdut.xcore.mid4a)
 .save v(xdut.xcore.mid2b) v(xdut.xcore.mid3b) v(xdut.xcore.mid4b)
-.save v(xdut.xcore.xstage2a.gate) v(xdut.xcore.xstage3a.gate) v(xdut.xcore.xstage4a.gate)
-.save v(xdut.xcore.xstage2b.gate) v(xdut.xcore.xstage3b.gate) v(xdut.xcore.xstage4b.gate)
+.save v(xdut.xcore.gate2a) v(xdut.xcore.gate3a) v(xdut.xcore.gate4a)
+.save v(xdut.xcore.gate2b) v(xdut.xcore.gate3b) v(xdut.xcore.gate4b)
 .save v(xdut.xdiv.dis_drain) v(xdut.xdiv.dis_mid) v(xdut.xdiv.discharge_h) i(vdis_copy)
 .save v(xdut.xdiv.string_039) v(xdut.xdiv.string_064) v(xdut.xdiv.string_088)
 
@@ -140,99 +140,99 @@ echo "drain header $&stress" >> stress.txt
 * stages 2 to 4: stage k of branch a runs a(k-1) to a(k) and lifts from b(k)
 let stress = peak(v(xdut.xcore.a2), v(xdut.xcore.a1))
 echo "drain pass2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2a.gate), v(xdut.xcore.a1))
+let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.a1))
 echo "gate pass2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2a.gate), v(xdut.xcore.a2))
+let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.a2))
 echo "gate pass2a_drain $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2a.gate), v(xdut.xcore.a1))
+let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.a1))
 echo "drain pull2a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a2), v(xdut.xcore.a1))
 echo "gate pull2a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a2), v(xdut.xcore.b2))
 echo "gate lift2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2a.gate), v(xdut.xcore.b2))
+let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.b2))
 echo "drain lift2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2a.gate), v(xdut.xcore.b2))
+let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.b2))
 echo "mim boot2a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b2), v(xdut.xcore.b1))
 echo "drain pass2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2b.gate), v(xdut.xcore.b1))
+let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.b1))
 echo "gate pass2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2b.gate), v(xdut.xcore.b2))
+let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.b2))
 echo "gate pass2b_drain $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2b.gate), v(xdut.xcore.b1))
+let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.b1))
 echo "drain pull2b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b2), v(xdut.xcore.b1))
 echo "gate pull2b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b2), v(xdut.xcore.a2))
 echo "gate lift2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2b.gate), v(xdut.xcore.a2))
+let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.a2))
 echo "drain lift2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage2b.gate), v(xdut.xcore.a2))
+let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.a2))
 echo "mim boot2b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a3), v(xdut.xcore.a2))
 echo "drain pass3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3a.gate), v(xdut.xcore.a2))
+let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.a2))
 echo "gate pass3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3a.gate), v(xdut.xcore.a3))
+let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.a3))
 echo "gate pass3a_drain $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3a.gate), v(xdut.xcore.a2))
+let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.a2))
 echo "drain pull3a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a3), v(xdut.xcore.a2))
 echo "gate pull3a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a3), v(xdut.xcore.b3))
 echo "gate lift3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3a.gate), v(xdut.xcore.b3))
+let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.b3))
 echo "drain lift3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3a.gate), v(xdut.xcore.b3))
+let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.b3))
 echo "mim boot3a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b3), v(xdut.xcore.b2))
 echo "drain pass3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3b.gate), v(xdut.xcore.b2))
+let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.b2))
 echo "gate pass3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3b.gate), v(xdut.xcore.b3))
+let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.b3))
 echo "gate pass3b_drain $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3b.gate), v(xdut.xcore.b2))
+let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.b2))
 echo "drain pull3b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b3), v(xdut.xcore.b2))
 echo "gate pull3b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b3), v(xdut.xcore.a3))
 echo "gate lift3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3b.gate), v(xdut.xcore.a3))
+let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.a3))
 echo "drain lift3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage3b.gate), v(xdut.xcore.a3))
+let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.a3))
 echo "mim boot3b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a4), v(xdut.xcore.a3))
 echo "drain pass4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4a.gate), v(xdut.xcore.a3))
+let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.a3))
 echo "gate pass4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4a.gate), v(xdut.xcore.a4))
+let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.a4))
 echo "gate pass4a_drain $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4a.gate), v(xdut.xcore.a3))
+let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.a3))
 echo "drain pull4a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a4), v(xdut.xcore.a3))
 echo "gate pull4a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a4), v(xdut.xcore.b4))
 echo "gate lift4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4a.gate), v(xdut.xcore.b4))
+let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.b4))
 echo "drain lift4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4a.gate), v(xdut.xcore.b4))
+let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.b4))
 echo "mim boot4a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b4), v(xdut.xcore.b3))
 echo "drain pass4b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4b.gate), v(xdut.xcore.b3))
+let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.b3))
 echo "gate pass4b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4b.gate), v(xdut.xcore.b4))
+let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.b4))
 echo "gate pass4b_drain $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4b.gate), v(xdut.xcore.b3))
+let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.b3))
 echo "drain pull4b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b4), v(xdut.xcore.b3))
 echo "gate pull4b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b4), v(xdut.xcore.a4))
 echo "gate lift4b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4b.gate), v(xdut.xcore.a4))
+let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.a4))
 echo "drain lift4b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.xstage4b.gate), v(xdut.xcore.a4))
+let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.a4))
 echo "mim boot4b $&stress" >> stress.txt
 
 * start-up clamps and output switches

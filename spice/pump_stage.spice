@@ -3,9 +3,11 @@
 * ------------------------------------------------------------------------------
 * Drawn as one tile of the pump core layout. Each NMOS has a p-well and deep
 * n-well pocket of its own on the stage input, so no n+ at another potential
-* collects the electrons that the pass drain injects while it conducts.
+* collects the electrons that the pass drain injects while it conducts. The
+* lifted gate is a port so that benches probe it by one name, gate2a and so
+* on, on the schematic and on the extracted core alike.
 
-.subckt pump_stage input output lift
+.subckt pump_stage input output lift gate
 
 * pass device
 Xpass   output  gate    input   input   sky130_fd_pr__nfet_g5v0d10v5  w=2   l=0.5        ad=1.08  as=1.08  pd=5.08   ps=5.08   $ slow, so the output cannot follow a falling input

@@ -49,8 +49,8 @@ Rsink        vout           sink_drain 1g
 .save vout pha phb off_h i(Vmeter_a) i(Vmeter_b) i(Vvdd) i(Vvddl) i(Vpump)
 + v(vdd_pump) v(xpump.input) v(xpump.a1) v(xpump.a2) v(xpump.a3) v(xpump.a4)
 + v(xpump.b1) v(xpump.b2) v(xpump.b3) v(xpump.b4)
-+ v(xpump.xstage2a.gate) v(xpump.xstage3a.gate) v(xpump.xstage4a.gate)
-+ v(xpump.xstage2b.gate) v(xpump.xstage3b.gate) v(xpump.xstage4b.gate)
++ v(xpump.gate2a) v(xpump.gate3a) v(xpump.gate4a)
++ v(xpump.gate2b) v(xpump.gate3b) v(xpump.gate4b)
 + v(xpump.mid2a) v(xpump.mid3a) v(xpump.mid4a) v(xpump.mid2b) v(xpump.mid3b) v(xpump.mid4b)
 
 .control
@@ -58,7 +58,7 @@ Rsink        vout           sink_drain 1g
 set inputs     = ( a1 a2 a3 b1 b2 b3 )
 set outputs    = ( a2 a3 a4 b2 b3 b4 )
 set lifts      = ( b2 b3 b4 a2 a3 a4 )
-set gates      = ( xstage2a.gate xstage3a.gate xstage4a.gate xstage2b.gate xstage3b.gate xstage4b.gate )
+set gates      = ( gate2a gate3a gate4a gate2b gate3b gate4b )
 set stacked    = ( a2 a3 a4 b2 b3 b4 )
 set midpoints  = ( mid2a mid3a mid4a mid2b mid3b mid4b )
 set mid_phases = ( phb pha phb pha phb pha )

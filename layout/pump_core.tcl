@@ -1,0 +1,346 @@
+# ------------------------------------------------------------------------------
+# pump_core.tcl  draws the pump stage tile and the pump core
+# ------------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pump_core.tcl
+# Writes build/layout/{pump_stage,pump_core}.{mag,gds}. Devices come from the
+# kit's generators; the script paints only wells, taps, wires and labels.
+# Coordinates are in um; x grows to the right, y upwards.
+
+drc off
+snap internal
+set out build/layout
+file delete -force $out   ;# load would read an earlier run's cells
+file mkdir $out
+cd $out
+
+# ---- painting ----------------------------------------------------------------
+
+proc u {um} { return [expr {int(round($um * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] \
+        [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# a straight wire of width w between two points on one axis
+proc wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x1 + $h}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y1 + $h}]
+    }
+}
+
+# contacts with their metal pads; a stack goes from the first to the last
+proc via {kind x y} {
+    switch $kind {
+        mcon { rect li  [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+               rect m1  [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+               rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}] }
+        via1 { rect m1  [expr {$x-0.22}] [expr {$y-0.22}] [expr {$x+0.22}] [expr {$y+0.22}]
+               rect m2  [expr {$x-0.22}] [expr {$y-0.22}] [expr {$x+0.22}] [expr {$y+0.22}]
+               rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
+        via2 { rect m2  [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+               rect m3  [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+               rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] }
+        via3 { rect m3  [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+               rect m4  [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+               rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] }
+    }
+}
+proc stack {from to x y} {
+    set kinds {mcon via1 via2 via3}
+    foreach k [lrange $kinds [lsearch $kinds $from] [lsearch $kinds $to]] { via $k $x $y }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make
+}
+
+# ---- devices -------------------------------------------------------------------
+
+# Places a generated device with its origin at (x, y); flip mirrors it left to
+# right. The generator centres every device on its origin.
+proc place {name device x y flip args} {
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    if {$flip} { sideways }
+    set b [box values]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2}]
+    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2}]
+    move to [expr {[lindex $b 0] + [u $x] - $cx}] [expr {[lindex $b 1] + [u $y] - $cy}]
+    select clear
+}
+
+# A g5v0d10v5 transistor with its guard ring, the gate contacted on top and the
+# guard ring in metal on the bottom. The even source/drain stripes are tied to
+# the guard ring (the body); the odd stripes are strapped in metal 2. Returns
+# the x of the three exits that leave it upwards in metal 1 (tied, gate,
+# other) and the y where they start.
+proc mos {name type x y w l nf {flip 0}} {
+    set s [expr {$flip ? -1 : 1}]
+    place $name sky130_fd_pr__${type}_g5v0d10v5 $x $y $flip \
+        w $w l $l nf $nf guard 1 botc 0 viagb 100
+    set pitch [expr {$l + 0.29}]
+    if {$type eq "nfet"} {
+        set hw [expr {$nf * $pitch / 2.0 + 1.0}]
+        set hh [expr {$w / 2.0 + 1.14}]
+        set bot [expr {$y - $hh + 0.985}]
+        set gpad [expr {$bot + $w + 0.16}]
+        set bar [expr {$y - $hh + 0.33}]
+    } else {
+        set hw [expr {$nf * $pitch / 2.0 + 1.145}]
+        set hh [expr {$w / 2.0 + 1.31}]
+        set bot [expr {$y - $hh + 1.13}]
+        set gpad [expr {$bot + $w + 0.205}]
+        set bar [expr {$y - $hh + 0.475}]
+    }
+    set xl [expr {$x - $s * ($hw + 0.5)}]
+    set xr [expr {$x + $s * ($hw + 0.5)}]
+    set mid [expr {$bot + $w / 2.0}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + $s * ($i - $nf / 2.0) * $pitch}]
+        if {$i % 2 == 0} {
+            wire m1 0.23 $sx $bar $sx $bot
+        } else {
+            via via1 $sx $mid
+        }
+    }
+    # odd stripes strapped to the right-hand exit
+    wire m2 0.44 [expr {$x + $s * ((1 - $nf / 2.0) * $pitch - 0.22)}] $mid $xr $mid
+    via via1 $xr $mid
+    # gate pads bridged; tied stripes led out along the guard bar
+    rect m1 [expr {$x - $nf * $pitch / 2.0 + 0.145}] [expr {$gpad + 0.045}] \
+            [expr {$x + $nf * $pitch / 2.0 - 0.145}] [expr {$gpad + 0.23}]
+    wire m1 0.23 [expr {$xl - $s * 0.115}] $bar $x $bar
+    return [list $xl $x $xr $bar [expr {$gpad + 0.23}] $mid $hw $hh]
+}
+
+# A p-well in a deep n-well of its own around a device of half size hw x hh at
+# (x, y): the n-well ring overlaps the deep n-well edge, and its n-tap on the
+# bottom side is tied in metal 1 to the guard bar at ybar, so p-well and deep
+# n-well sit on the device's body node.
+proc pocket {x y hw hh ybar} {
+    set ri [expr {$hw + 1.0}]
+    set rj [expr {$hh + 1.0}]
+    rect dnwell [expr {$x - $ri - 1.3}] [expr {$y - $rj - 1.3}] [expr {$x + $ri + 1.3}] [expr {$y + $rj + 1.3}]
+    foreach {x1 y1 x2 y2} [list \
+            [expr {-$ri - 1.8}] [expr {-$rj - 1.8}] [expr {$ri + 1.8}] [expr {-$rj}] \
+            [expr {-$ri - 1.8}] [expr {$rj}]        [expr {$ri + 1.8}] [expr {$rj + 1.8}] \
+            [expr {-$ri - 1.8}] [expr {-$rj}]       [expr {-$ri}]      [expr {$rj}] \
+            [expr {$ri}]        [expr {-$rj}]       [expr {$ri + 1.8}] [expr {$rj}]] {
+        rect nwell [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+    }
+    set ty [expr {$y - $rj - 0.9}]
+    rect mvnsubdiff [expr {$x - $hw}] [expr {$ty - 0.25}] [expr {$x + $hw}] [expr {$ty + 0.25}]
+    rect mvnsc [expr {$x - $hw + 0.2}] [expr {$ty - 0.085}] [expr {$x + $hw - 0.2}] [expr {$ty + 0.085}]
+    rect li [expr {$x - $hw + 0.1}] [expr {$ty - 0.085}] [expr {$x + $hw - 0.1}] [expr {$ty + 0.085}]
+    via mcon $x $ty
+    wire m1 0.34 $x $ty $x $ybar
+}
+
+# an NMOS in a pocket of its own; returns the exits of mos
+proc nmos {name x y w l nf {flip 0}} {
+    set e [mos $name nfet $x $y $w $l $nf $flip]
+    pocket $x $y [lindex $e 6] [lindex $e 7] [lindex $e 3]
+    return $e
+}
+
+# leads an exit up from y1 to a track at y2 and drops a via onto it
+proc up {x y1 y2} {
+    wire m1 0.3 $x $y1 $x $y2
+    via via1 $x $y2
+}
+
+# ---- pump stage tile -----------------------------------------------------------
+# Pass device, pull device, lift device and bootstrap capacitor of one stage.
+# Tracks in metal 2 above the devices: gate, input, output, lift. The pins leave
+# upwards in metal 1 at the top edge (y = 25); the gate's is only probed.
+
+set ttrack {gate 17 input 19 output 21 lift 23}
+set ttop 25.0
+
+load pump_stage -force
+set e_pass [nmos pass  6.845 9.09 2 0.5 1]   ;# pass: tied = input, gate, other = output
+set e_pull [nmos pull 20.93  9.09 5 0.5 2]   ;# pull: tied = input, gate = output, other = gate
+set e_lift [mos  lift pfet 31.81 9.09 1 2 1] ;# lift: tied = lift, gate = output, other = gate
+
+foreach {e tied gate other} [list $e_pass input gate output  $e_pull input output gate  $e_lift lift output gate] {
+    lassign $e xl xg xr ybar ygate ymid
+    up $xl $ybar  [dict get $ttrack $tied]
+    up $xg $ygate [dict get $ttrack $gate]
+    up $xr $ymid  [dict get $ttrack $other]
+}
+
+# bootstrap capacitor: bottom plate on the lift track, top plate led round to
+# the gate track
+place boot sky130_fd_pr__cap_mim_m3_1 26.0 21.5 0 w 4.85 l 4.85
+stack via2 via2 28.3 23
+rect m4 21.7 20.5 23.1 22.5
+rect m4 21.7 16.7 22.3 22.5
+stack via1 via3 22.0 17
+
+# tracks
+wire m2 0.8 [lindex $e_pass 1] 17 [lindex $e_lift 2] 17
+wire m2 0.8 [lindex $e_pass 0] 19 [lindex $e_pull 0] 19
+wire m2 0.8 [lindex $e_pass 2] 21 [lindex $e_lift 1] 21
+wire m2 0.8 26.5 23 [lindex $e_lift 0] 23
+
+# pins
+foreach {name x} {gate 15.0 input 11.0 output 13.0 lift 26.5} {
+    set y [dict get $ttrack $name]
+    up $x $ttop $y
+    pin $name m1 [expr {$x - 0.15}] [expr {$ttop - 0.5}] [expr {$x + 0.15}] $ttop
+}
+
+
+select top cell
+set tile_box [box values]
+writeall force
+gds write pump_stage
+
+# ---- pump core -----------------------------------------------------------------
+# Branch a on the left, branch b its mirror image on the right, the input header
+# in the middle. From the bottom: the device row (y 0 to 25), the node tracks
+# in metal 2, the midpoint taps, the coupler columns and the phase buses. Each
+# x below is branch a's distance from the middle, mirrored for branch b.
+
+load pump_core -force
+set row 9.09
+set tracks {input 27 vout 29 a1 31 b1 33 a2 35 b2 37 a3 39 b3 41 a4 43 b4 45 vdd 47 off_h 49}
+set reach {}
+
+# connection of an exit to a track; returns the track's y
+proc track {net x} {
+    global tracks reach
+    dict lappend reach $net $x
+    return [dict get $tracks $net]
+}
+
+# header: tied = vdd, gate = off_h, other = input
+lassign [mos header pfet 0 $row 10 0.5 4] xl xg xr ybar ygate ymid
+up $xl $ybar  [track vdd $xl]
+up $xg $ygate [track off_h $xg]
+up $xr $ymid  [track input $xr]
+
+# substrate tap, the vss pin
+rect psubdiff -196.5 8.5 -195.5 9.5
+rect psc -196.085 8.915 -195.915 9.085
+rect li -196.3 8.85 -195.7 9.15
+via mcon -196.0 9.0
+pin vss m1 -196.17 8.83 -195.83 9.17
+
+# coupler columns of 27.3 um units: top net, bottom net, units
+set yb 56.5
+set yt [expr {$yb + 57.8}]
+set bus {pha 116.3 phb 118.3}
+
+foreach br {a b} {
+    set o [expr {$br eq "a" ? "b" : "a"}]
+    set s [expr {$br eq "a" ? -1 : 1}]
+    set flip [expr {$br eq "b"}]
+
+    # devices in pockets: name, x, w per finger, fingers, tied, gate, other
+    foreach {name x w nf tied gate oth} [list \
+            pass1  11.82   2  1 input  ${o}1  ${br}1 \
+            clamp2 25.51   1  1 input  input  ${br}2 \
+            clamp3 81.855  1  1 ${br}1 ${br}1 ${br}3 \
+            clamp4 131.895 1  1 ${br}2 ${br}2 ${br}4 \
+            out    182.33  10 2 ${br}4 ${br}4 vout] {
+        lassign [nmos ${name}$br [expr {$s * $x}] $row $w 0.5 $nf $flip] xl xg xr ybar ygate ymid
+        up $xl $ybar  [track $tied $xl]
+        up $xg $ygate [track $gate $xg]
+        up $xr $ymid  [track $oth $xr]
+    }
+
+    # stage tiles, the tile's x = 0 at gx from the middle
+    foreach {stage gx} {2 75.01 3 125.05 4 175.09} {
+        box 0 0 0 0
+        getcell pump_stage
+        if {$flip} {
+            sideways
+            set llx [expr {[u $gx] - [lindex $tile_box 2]}]
+        } else {
+            set llx [expr {[u [expr {-$gx}]] + [lindex $tile_box 0]}]
+        }
+        move to $llx [lindex $tile_box 1]
+        select clear
+        set prev [expr {$stage - 1}]
+        foreach {lx net} [list 11.0 ${br}$prev 13.0 ${br}$stage 26.5 ${o}$stage] {
+            set x [expr {$s * ($gx - $lx)}]
+            up $x 25.0 [track $net $x]
+        }
+        # the lifted gate keeps its schematic name, gate2a and so on
+        set x [expr {$s * ($gx - 15.0)}]
+        rect m1 [expr {$x - 0.15}] 24.5 [expr {$x + 0.15}] 25.0
+        box [u [expr {$x - 0.15}]] [u 24.5] [u [expr {$x + 0.15}]] [u 25.0]
+        label gate$stage$br c m1
+    }
+
+    # coupler columns; the phase of a stage alternates along each branch
+    set ph [expr {$br eq "a" ? {pha phb} : {phb pha}}]
+    foreach {k top bot ny} [list \
+            0 ${br}1 [lindex $ph 0] 1 \
+            1 ${br}2 mid2 2   2 mid2 [lindex $ph 1] 2 \
+            3 ${br}3 mid3 2   4 mid3 [lindex $ph 0] 2 \
+            5 ${br}4 mid4 2   6 mid4 [lindex $ph 1] 2] {
+        set xc [expr {$s * (15.18 + 30.36 * $k)}]
+        set h [expr {$ny == 1 ? 27.7 : 57.8}]
+        place couple${k}$br sky130_fd_pr__cap_mim_m3_1 $xc [expr {$yb + $h / 2.0}] [expr {!$flip}] \
+            w 27.3 l 27.3 ny $ny tconnect 1 bconnect 1
+        set xt($k) [expr {$xc - $s * 0.73}]
+        set xb($k) [expr {$xc + $s * 14.32}]
+        if {[string match ph* $bot]} {
+            # bottom plates up to their phase bus
+            wire m4 0.52 $xb($k) [expr {$yb + $h - 0.5}] $xb($k) [dict get $bus $bot]
+            via via3 $xb($k) [dict get $bus $bot]
+        }
+        if {[string match mid* $top]} continue
+        # top plates down to their node track
+        wire m4 0.52 $xt($k) 54.0 $xt($k) [expr {$yb + 1.0}]
+        via via3 $xt($k) 54.0
+        set y [track $top $xt($k)]
+        wire m3 0.6 $xt($k) 54.0 $xt($k) $y
+        via via2 $xt($k) $y
+    }
+    # series midpoints: bottom plates of the upper pair to the top plates of
+    # the lower pair, with the n+ tap between them
+    foreach k {1 3 5} {
+        set k2 [expr {$k + 1}]
+        wire m4 0.6 $xb($k) 55.0 $xt($k2) 55.0
+        wire m4 0.52 $xb($k) 55.0 $xb($k) [expr {$yb + 0.5}]
+        wire m4 0.52 $xt($k2) 55.0 $xt($k2) [expr {$yb + 0.5}]
+        set xd [expr {($xb($k) + $xt($k2)) / 2.0}]
+        stack via1 via3 $xd 55.0
+        wire m1 0.4 $xd 55.0 $xd 52.5
+        place tap${k}$br sky130_fd_pr__diode_pw2nd_11v0 $xd 52.5 0 w 1 l 1
+    }
+}
+
+# tracks in metal 2, the outer pins at the left edge
+foreach {net y} $tracks {
+    set xs [dict get $reach $net]
+    if {$net in {vout vdd off_h}} { lappend xs -198.0 }
+    wire m2 1.0 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}] $y [expr {[tcl::mathfunc::max {*}$xs] + 0.5}] $y
+}
+foreach net {vout vdd off_h} {
+    set y [dict get $tracks $net]
+    pin $net m2 -198.5 [expr {$y - 0.5}] -197.5 [expr {$y + 0.5}]
+}
+
+# phase buses in metal 3 over the columns, their pins at the left edge
+foreach {net y} $bus {
+    wire m3 1.2 -214.0 $y 214.0 $y
+    pin $net m3 -214.0 [expr {$y - 0.6}] -213.0 [expr {$y + 0.6}]
+}
+
+select top cell
+writeall force
+gds write pump_core
+quit -noprompt
