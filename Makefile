@@ -32,7 +32,7 @@ $(LOGIC): build/logic/sequencer.json scripts/logic_spice.tcl
 	tclsh scripts/logic_spice.tcl $< $(KIT_CELLS) $@
 
 # ---- whole macro at one corner ----
-sim: $(LOGIC)
+sim: $(LOGIC) $(CORE_GDS)
 	tclsh scripts/sim.tcl $(CORNER) "$(VDD)" "$(TEMP)"
 
 # ---- tests and sign-off ----

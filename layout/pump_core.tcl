@@ -283,17 +283,21 @@ foreach br {a b} {
         label gate$stage$br c m1
     }
 
-    # coupler columns; the phase of a stage alternates along each branch
+    # coupler columns of two units each; the phase of a stage alternates
+    # along each branch. Stage 1's column has a dummy unit above its coupler
+    # and column 7 is two dummies, so every unit has the same neighbours; a
+    # dummy's plates are both tied to its column's phase, shorted.
     set ph [expr {$br eq "a" ? {pha phb} : {phb pha}}]
-    foreach {k top bot ny} [list \
-            0 ${br}1 [lindex $ph 0] 1 \
-            1 ${br}2 mid2 2   2 mid2 [lindex $ph 1] 2 \
-            3 ${br}3 mid3 2   4 mid3 [lindex $ph 0] 2 \
-            5 ${br}4 mid4 2   6 mid4 [lindex $ph 1] 2] {
+    set h 57.8
+    foreach {k top bot tc} [list \
+            0 ${br}1 [lindex $ph 0] 0 \
+            1 ${br}2 mid2 1   2 mid2 [lindex $ph 1] 1 \
+            3 ${br}3 mid3 1   4 mid3 [lindex $ph 0] 1 \
+            5 ${br}4 mid4 1   6 mid4 [lindex $ph 1] 1 \
+            7 dummy [lindex $ph 1] 1] {
         set xc [expr {$s * (15.18 + 30.36 * $k)}]
-        set h [expr {$ny == 1 ? 27.7 : 57.8}]
         place couple${k}$br sky130_fd_pr__cap_mim_m3_1 $xc [expr {$yb + $h / 2.0}] [expr {!$flip}] \
-            w 27.3 l 27.3 ny $ny tconnect 1 bconnect 1
+            w 27.3 l 27.3 ny 2 tconnect $tc bconnect 1
         set xt($k) [expr {$xc - $s * 0.73}]
         set xb($k) [expr {$xc + $s * 14.32}]
         if {[string match ph* $bot]} {
@@ -301,7 +305,13 @@ foreach br {a b} {
             wire m4 0.52 $xb($k) [expr {$yb + $h - 0.5}] $xb($k) [dict get $bus $bot]
             via via3 $xb($k) [dict get $bus $bot]
         }
-        if {[string match mid* $top]} continue
+        if {$k == 0 || $k == 7} {
+            # the upper unit's top plate over to the bottom plate's wire
+            set ytie [expr {$yb + $h + 0.9}]
+            wire m4 0.52 $xt($k) [expr {$yb + $h - 2.0}] $xt($k) $ytie
+            wire m4 0.52 $xt($k) $ytie $xb($k) $ytie
+        }
+        if {[string match mid* $top] || $top eq "dummy"} continue
         # top plates down to their node track
         wire m4 0.52 $xt($k) 54.0 $xt($k) [expr {$yb + 1.0}]
         via via3 $xt($k) 54.0
@@ -336,8 +346,8 @@ foreach net {vout vdd off_h} {
 
 # phase buses in metal 3 over the columns, their pins at the left edge
 foreach {net y} $bus {
-    wire m3 1.2 -214.0 $y 214.0 $y
-    pin $net m3 -214.0 [expr {$y - 0.6}] -213.0 [expr {$y + 0.6}]
+    wire m3 1.2 -243.0 $y 243.0 $y
+    pin $net m3 -243.0 [expr {$y - 0.6}] -242.0 [expr {$y + 0.6}]
 }
 
 select top cell

@@ -18,11 +18,12 @@ if {$temp ne ""} { lappend at "temp=$temp" }
 foreach setting $at { lappend command --at $setting }
 lappend command --out [join [list build/sim/$corner {*}$at] _]
 
-# the pump core is simulated extracted once its cell has a layout
+# the pump core is simulated extracted once its cell has a layout; the other
+# blocks are not drawn yet
 set channel [open $config r]
 set text [read $channel]
 close $channel
-set view [expr {[regexp -line {^\s*layout\s*=\s*"[^"]+"} $text] ? "extracted" : "schematic"}]
+set view [expr {[regexp -line {^\s*layout\s*=\s*"[^"]+"} $text] ? "pump core extracted, other blocks schematic" : "schematic"}]
 
 puts [join $command]
 if {[catch {exec {*}$command 2>@1} output]} {
