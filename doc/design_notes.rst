@@ -102,6 +102,84 @@ start of each transfer, in parallel with the channel, by 0.87 to 1.02 V
 p-well, so this charge reaches the next node and none reaches the substrate.
 Every junction to the substrate stayed reverse-biased by at least 1.36 V.
 
+2.6 Couplers over the MIM generator's size (review D1)
+-------------------------------------------------------
+
+The first core wrote each 3 pF coupler as one 38.58 um MIM, but the kit's
+cap_mim_m3_1 generator stops at 30 um a side. Each is now two 27.3 um units
+side by side (1.5 pF each), repeated as instances in spice/pump_core.spice
+and drawn as such: the stage-1 couplers are one unit, each series pair of
+stages 2 to 4 four units (two above the midpoint, two below), 26 units in
+all. The couplers form one block of 16 columns of two units, six of them
+shorted dummies so that every unit has the same neighbours, about
+486 x 62 um, and the core is about 486 x 119 um (pump_core.area_um2 = 57712
+from `make lvs`). The phase buses now run inside the core along that block,
+so the top level keeps only the route from the driver to the core's pins
+(10 fF a phase in spice/demand_boost.spice).
+
+2.7 Pass junctions on the extracted core (review D2)
+-----------------------------------------------------
+
+The first core had the start-up clamp and the pull device in the pass
+device's p-well, where their n+ at other potentials would collect the
+electrons that the pass drain injects while its junction conducts, a
+bipolar action the MOS model does not show. Every core NMOS now has a p-well
+and deep n-well pocket of its own, on its body node, with its own n-well
+ring and tap (layout/pump_core.tcl, proc pocket), so the only n+ in a pass
+device's p-well are its own source and drain. The junction still conducts
+at each transfer; its largest forward bias on the extracted core (design
+bench pump, `signoff sim -j 1 benches/design/design.toml pump --corner C`,
+commit 6a4d10e):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass device
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1a, 1b (V)
+     - 0.947, 0.946
+     - 0.963, 0.961
+     - 0.863, 0.862
+   * - 2a, 2b (V)
+     - 0.971, 0.972
+     - 1.051, 1.049
+     - 0.866, 0.867
+   * - 3a, 3b (V)
+     - 0.965, 0.966
+     - 1.009, 1.009
+     - 0.856, 0.856
+   * - 4a, 4b (V)
+     - 0.963, 0.965
+     - 1.008, 1.011
+     - 0.858, 0.859
+
+The electrons that the drain injects reach only the pass device's own source,
+which is where the transfer goes. The pull devices' body junctions reached
+0.38, 0.47 and 0.23 V and the clamps' 0.31, 0.04 and 0.57 V, and every junction
+to the substrate stayed reverse-biased by at least 1.22 V. Across the
+crossings of section 7 the largest pass junction bias is 1.13 V, at ff,
+3.6 V, -40 C.
+
+2.8 Midpoint drift at 125 C (review D3)
+---------------------------------------
+
+Each series-MIM midpoint's only DC path is its 1 um2 n+ tap. At 125 C the tap
+leaks 2.39 pA (design bench midpoint_leak, 10 ms, one midpoint of stage 2 and
+one of stage 4), which pulls the 6 pF midpoint down by 0.40 V/s at tt,
+0.45 V/s at ss and 0.35 V/s at ff
+(`signoff sim -j 1 benches/design/design.toml midpoint_leak --corner tt --at temp=125`,
+likewise ss_cold with --at temp=125, and ff_hot). The stage-4 top MIM peaks at
+4.02 V in the top bench; with 0.5 V of offset carried over from earlier
+bursts it passes its 5 V rating after 1.21 s (tt), 1.07 s (ss) or 1.36 s (ff)
+of continuous enable. At 27 C the drift is below 1 mV/s. The design keeps
+the taps as they are and states a longest continuous enable of 1 s at 125 C
+in the README, for the model (issue 7) to carry over repeated bursts.
+Balanced leakage paths to the stage node and to vss were not built. At -40 C the
+bench stops with an error, because the drift is zero and the enable time
+has no value; it is run at 125 C only.
+
 3. Comparator and divider
 =========================
 
@@ -144,6 +222,20 @@ One pass of 55 to 80 mV steps could not resolve a 10 mV early trip. The trip
 bench now runs four passes that end on held levels 15 and 5 mV below and 5 and
 15 mV above the ramp's level, and takes the lowest crossing.
 
+3.6 Discharge current at high drain voltage (review D4)
+--------------------------------------------------------
+
+The upper discharge device, its gate at VDD, carried 1 to 2 mA at up to
+8.8 V of drain voltage in the first 50 ns of each disable, a hot-carrier and
+snapback hazard that the voltage-only stress row does not see. 10 kOhm of
+res_high_po (1.41 x 42.2 um) now sits between vout and its drain. The top
+bench prints the peak drain current after disable and the drain-source
+voltage at that moment: 0.451 mA at 3.76 V (tt), 0.410 mA at 3.87 V
+(ss_cold), 0.455 mA at 3.99 V (ff_hot, --at vref_level=1.203), and
+0.626 mA at 2.17 V at ff, 3.6 V, -40 C (runs of section 7, extracted core).
+The discharge to 3.6 V now takes 0.70 to 0.74 us against 0.49 to 0.51 us
+before, well inside the 5 us limit.
+
 4. Benches
 ==========
 
@@ -183,14 +275,38 @@ target. A tail ratio of 8 instead of 6 gives about 19.9 ns for about 10% more
 current and a larger offset shift when hot. The ripple row, which this delay
 feeds, is met at every corner.
 
-5.3 Trip phase runs
--------------------
+5.3 Trip phase runs (review D5)
+-------------------------------
 
 Delaying en by 12.5, 25 and 37.5 ns at ff_hot (bench top with --at en_delay)
 did not move the trip to the other clock phase. The sequencer starts the pump
 at the same clk edge in all four runs, and the ripple stayed at 113.9 to
-114.0 mV. A run that moves the trip phase needs another handle, for example
-the load current.
+114.0 mV. The reference is now the handle: vref 3 mV above and below its
+1.2 V moves the trip by about 22 mV at vout, a quarter of a pump step, and
+so the phase in which the limit cycle trips. On the extracted core
+(`signoff sim -j 1 benches/design/design.toml top --corner C --at vref_level=V`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - vref 1.197 V
+     - vref 1.200 V
+     - vref 1.203 V
+   * - ff_hot: ripple (mV), lowest and highest output (V)
+     - 133.95; 8.866, 9.000
+     - 113.61; 8.896, 9.010
+     - 113.90; 8.915, 9.029
+   * - ff, 3.6 V, -40 C: ripple (mV), lowest and highest output (V)
+     - 115.83; 8.857, 8.973
+     - 110.68; 8.877, 8.988
+     - 117.84; 8.897, 9.015
+
+The 1.200 V column comes from the runs of section 7 (ff_hot with
+--corner ff_hot, and ff_3v6_cold). The ripple
+row is read as the worst of these runs, 133.95 mV at ff_hot with vref
+1.197 V, inside the 200 mV limit; the 100 mV stretch row is missed there as
+in every ff run.
 
 The limit cycle itself is sensitive to small changes. Two runs of bench top at
 ss_cold with equivalent decks gave a ripple of 88.3 mV and 100.7 mV (lowest
@@ -205,3 +321,217 @@ the larger of such runs, and both are within the specification's limit.
 The sign-off tool's cell file for the benches holds level_shifter once for
 each block that uses it, and ngspice warns "redefinition of .subckt
 level_shifter, ignored". The copies are equal, so the warning is harmless.
+
+6. Pump core layout
+===================
+
+6.1 How it is drawn
+-------------------
+
+layout/pump_core.tcl (make layout) draws the stage tile once, with its pass,
+pull and lift devices and its bootstrap MIM from the kit's generators, and
+places it six times, branch B the mirror image of branch A about the input
+header. Each NMOS sits in a pocket of its own (design notes 2.7), each PMOS
+in its generator's n-well on its source. The coupler block lies above the
+devices, the phase buses run along its top in metal 3 over the full width,
+and each phase carries seven coupler units and three dummies (design notes
+2.6). Node wiring runs in metal 2 tracks between the devices and the
+couplers; each series midpoint has its drawn n+ tap (diode_pw2nd_11v0).
+
+6.2 Tile mirror lost on a rerun
+-------------------------------
+
+A second run of the script placed branch B's tiles unmirrored: `load
+pump_stage -force` read the tile from the previous run's .mag in build/layout
+and the placement code then worked on the stale cell. The script now deletes
+build/layout before it draws anything.
+
+6.3 Phase wire skipped
+----------------------
+
+LVS found the lower couplers of stages 2 to 4 open at their bottom plates.
+The column loop reached its `continue` for midpoint top plates before drawing
+the bottom plate's wire to the phase bus. The phase wire is now drawn first.
+
+6.4 Lifted gates not reachable by the benches
+---------------------------------------------
+
+On the extracted core the top bench stopped at ff_hot with 'RHS
+"peak(v(xdut.xcore.xstage2a.gate), ...)" invalid'. signoff renames an inner
+net of an extracted cell that the deck instantiates itself (xpump.xstage2a.gate
+becomes xpump.xstage2a_gate), but the top bench reaches the core through the
+schematic top level (xdut.xcore...), and the pump bench built gate names in
+.control loops, and neither was renamed. The lifted gate is now a port of the
+tile, named gate2a to gate4b in the core schematic and labelled at those
+names in the layout, so one name serves the schematic and the extracted core.
+
+6.5 A planted fault that slowed the simulator
+---------------------------------------------
+
+The first circuit fault planted for the ramp row held the input header off
+(off_h from the wrong level-shifter output). ngspice took more than 7 minutes
+of CPU for the 10 us ramp at tt against about 6 s, too slow for CI. The fault
+is now phase a's output PMOS on vddl (tests/faults/phase_a_on_vddl.patch),
+which misses the ramp at ss_cold in about 40 s. The ramp bench prints the
+run's length, 9.9 us, where vout never reaches the level, so such a fault
+gives a figure that fails the row instead of a run with no value.
+
+7. Crossings and mismatch
+=========================
+
+7.1 Crossing table
+------------------
+
+Each block's shortest bench ran once at each crossing of the issue, from the
+corners of benches/design/design.toml, with
+`signoff sim -j 1 benches/design/design.toml BENCH --corner CORNER` (the
+trip bench runs its 30 mismatch samples, because its rows ask for them).
+ss_3v0_hot is ss, 3.0 V, 125 C; ss_3v0_cold_rlow_chigh is ss, 3.0 V, -40 C
+with res low and cap high; ff_3v0_hot is ff, 3.0 V, 125 C, vddl 1.62 V;
+ff_3v6_hot_rhigh_clow is ff, 3.6 V, 125 C with res high and cap low;
+ff_3v6_cold is ff, 3.6 V, -40 C, vddl 1.98 V; sf and fs corners name VDD,
+vddl and temperature. vddl is 1.62 V unless named. The driver, pump and top
+benches simulate the extracted pump core: the driver and pump runs, and idle
+at the two ss corners, the core of commit 48a7a9f, the other idle runs and
+every top run that of commit 6a4d10e, which adds only the dummy MIM units.
+Every run ended without error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - shifter: delay rise, fall (ns); VDD leakage (nA)
+     - driver: gap (ns); shortest phase pulse, stops included (ns)
+     - cmp_delay: offset, hysteresis (mV); delay at 10 mV (ns)
+     - trip: 30 samples (V)
+     - pump: vout at 20 kOhm (V); wake (us); pass junction (V)
+     - idle: off current (uA)
+     - top: level, lowest, highest (V); wake (us); ripple (mV); discharge (us)
+   * - ss_3v0_hot
+     - 1.03, 0.51; 0.38
+     - 3.80; 6.96
+     - 2.92, 2.44; 21.1
+     - 8.918 to 9.016
+     - 8.470; 4.18; 0.78
+     - 0.140
+     - 8.969, 8.923, 9.017; 4.30; 94.3; 1.02
+   * - ss_3v0_cold_rlow_chigh
+     - 0.89, 0.62; 0.01
+     - 3.29; 8.31
+     - 3.08, 2.73; 14.3
+     - 8.919 to 9.019
+     - 8.631; 4.21; 1.06
+     - 0.118
+     - 8.962, 8.907, 9.009; 4.35; 102.5; 0.70
+   * - ff_3v0_hot
+     - 0.81, 0.42; 1.71
+     - 2.75; 8.16
+     - -0.08, 2.64; 24.2
+     - 8.886 to 8.998
+     - 8.536; 3.96; 0.79
+     - 0.279
+     - 8.947, 8.886, 9.003; 4.05; 117.0; 0.89
+   * - ff_3v6_hot_rhigh_clow
+     - 0.60, 0.32; 2.04
+     - 2.05; 9.15
+     - -1.28, 1.98; 19.0
+     - 8.880 to 8.987
+     - 9.053; 2.70; 0.86
+     - 0.495
+     - 8.934, 8.882, 8.988; 2.85; 105.9; 0.78
+   * - ff_3v6_cold
+     - 0.51, 0.37; 0.01
+     - 1.61; 10.09
+     - -1.56, 2.79; 12.5
+     - 8.878 to 8.985
+     - 9.230; 2.70; 1.13
+     - 0.254
+     - 8.931, 8.877, 8.988; 2.90; 110.7; 0.57
+   * - sf_3v6_1v62_cold
+     - 0.68, 0.62; 0.01
+     - 2.00; 9.91
+     - -6.68, 0.66; 10.1
+     - 8.851 to 8.951
+     - 9.248; 2.73; 1.12
+     - 0.133
+     - 8.902, 8.864, 8.939; 2.85; 74.9; 0.57
+   * - sf_3v6_1v62_hot
+     - 0.77, 0.51; 4.15
+     - 2.38; 8.81
+     - -2.36, 0.08; 14.6
+     - 8.881 to 8.977
+     - 9.266; 2.41; 0.85
+     - 0.210
+     - 8.936, 8.899, 8.971; 2.65; 71.0; 0.74
+   * - sf_3v0_1v98_cold
+     - 0.62, 0.42; 0.01
+     - 2.73; 8.92
+     - -0.60, 2.98; 14.0
+     - 8.887 to 8.992
+     - 8.527; 4.53; 1.05
+     - 0.187
+     - 8.934, 8.880, 8.984; 4.55; 103.2; 0.65
+   * - sf_3v0_1v98_hot
+     - 0.74, 0.36; 3.50
+     - 3.18; 7.76
+     - 0.24, 2.17; 20.0
+     - 8.893 to 8.997
+     - 8.535; 4.01; 0.78
+     - 0.345
+     - 8.944, 8.893, 8.995; 4.10; 102.7; 0.88
+   * - fs_3v6_1v62_cold
+     - 0.81, 0.59; 0.01
+     - 2.00; 9.69
+     - -1.36, 2.10; 11.0
+     - 8.885 to 8.985
+     - 9.207; 2.78; 1.12
+     - 0.114
+     - 8.940, 8.883, 8.997; 2.95; 114.3; 0.60
+   * - fs_3v6_1v62_hot
+     - 0.91, 0.48; 0.24
+     - 2.40; 8.51
+     - -0.04, 2.24; 17.0
+     - 8.893 to 8.994
+     - 9.242; 2.43; 0.85
+     - 0.227
+     - 8.954, 8.899, 9.008; 2.60; 109.0; 0.80
+   * - fs_3v0_1v98_cold
+     - 0.70, 0.37; 0.01
+     - 2.67; 8.85
+     - 0.80, 2.98; 15.5
+     - 8.894 to 9.004
+     - 8.482; 4.66; 1.04
+     - 0.188
+     - 8.948, 8.901, 8.997; 4.70; 95.8; 0.73
+   * - fs_3v0_1v98_hot
+     - 0.82, 0.31; 0.21
+     - 3.15; 7.50
+     - 0.92, 2.80; 23.0
+     - 8.897 to 9.004
+     - 8.502; 4.08; 0.79
+     - 0.308
+     - 8.950, 8.890, 9.007; 4.15; 116.8; 1.01
+
+Every row of the specification that these benches measure holds at every
+crossing: level 8.902 to 8.969 V, lowest output at least 8.864 V, highest at
+most 9.017 V, wake-up at most 4.70 us, ripple at most 117.0 mV, discharge at
+most 1.02 us, worst device voltage at most 94.6% of rating, power-down
+current at most 0.495 uA. The comparator's delay at 10 mV of overdrive
+exceeds the 20 ns budget of the architecture at the hot crossings with VDD
+3.0 V (21.1, 24.2, 23.0 and 20.0 ns); the ripple that it feeds stays within
+the limit there (94.3 to 117.0 mV), so the budget is left as it is (design
+notes 5.2). At sf, 3.6 V, vddl 1.62 V the comparator's hysteresis falls to
+0.66 mV (-40 C) and 0.08 mV (125 C), and its offset is -6.7 mV at -40 C; the
+trip, ripple and level rows hold there (ripple 74.9 and 71.0 mV). No block
+stopped working, so no crossing was added to the project's configuration.
+
+7.2 Mismatch
+------------
+
+Trip bench, 30 samples
+(`signoff sim -j 1 benches/design/design.toml trip --corner C --samples 30`):
+trip level 8.900 to 9.004 V at ss_cold (sigma 27.0 mV, 3 sigma 8.881 to
+9.043 V) and 8.889 to 8.992 V at ff_hot (sigma 25.4 mV, 3 sigma 8.874 to
+9.026 V). Top bench at ff_hot with three mismatch samples (`--samples 3`,
+core of 48a7a9f): ripple 113.1 to 131.1 mV, highest output 9.000 to 9.076 V,
+lowest 8.887 to 8.945 V, wake-up 2.35 to 2.40 us, all within the limits.

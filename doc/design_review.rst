@@ -7,7 +7,8 @@ demand-boost design review
 
 The plan was reviewed against the specification before design work by
 reviewers who had no part in it, working by reading and arithmetic with the
-kit's model files. A second review added two cases (S1 and S2). Each finding
+kit's model files. A second review added two cases (S1 and S2), and a review
+of the first whole circuit (commit becf3a7) five more (D1 to D5). Each finding
 is listed with its failing case, its severity, the fix in the design and the
 test or run that covers it. The last column says whether that test or run has
 been made and where its result stands.
@@ -121,7 +122,9 @@ The table below holds every finding.
      - CPU time of the top bench is measured at each corner.
      - Run. Bench top CPU time (schematic, KLU, 0.25 ns step limit, seven
        runs sharing the machine): 9.6 min at tt, 9.4 min at ss_cold, 8.9 min
-       at ff_hot.
+       at ff_hot. With the extracted core (signoff sim -j 1, commit 48a7a9f,
+       five to eight runs sharing the machine): 9.0 min at tt, 8.8 min at
+       ss_cold, 6.2 min at ff_hot.
    * - R11
      - Minimum-width divider units give 0.2% ratio sigma.
      - Margin
@@ -138,8 +141,11 @@ The table below holds every finding.
      - Blocks wake, ripple, vout_low, vout_high
      - Once the core is drawn, the top bench runs with the extracted core at
        all three corners and its figures are tagged extracted.
-     - Not built yet, because the core is not drawn. Listed in
-       signoff/pending (pump_core_layout, extracted_top).
+     - Run. signoff/demand_boost.toml gives pump_core its layout, so CI's
+       top and idle benches simulate the core as Magic extracts it, with
+       the other blocks still schematics. Every top row is met at tt,
+       ss_cold and ff_hot (README, section 1, CI_RUN_NAME); the largest
+       shifts against the schematic are explained in design notes 8.
    * - S2
      - A PMOS output switch conducting through its p+/n-well junction loses
        charge to the substrate through a vertical PNP that the MOS model does
@@ -150,3 +156,51 @@ The table below holds every finding.
      - Built in spice/pump_core.spice, with stress and well checks in
        benches top and pump. The NPN is not in the kit's MOS model, so no
        simulation shows the substrate current either way.
+   * - D1
+     - The kit's MIM generator stops at 30 um a side, so the 3 pF couplers of
+       38.58 um cannot be drawn as written.
+     - Blocks the layout
+     - Each 3 pF is two 27.3 um units, repeated instances in schematic and
+       layout; six shorted dummy units give every unit the same neighbours.
+     - Run. make lvs: pump_stage and pump_core match, 26 coupler units;
+       make drc: clean in Magic's full rules and the kit's KLayout deck.
+       Floorplan re-estimated in design notes 2.6.
+   * - D2
+     - A pass device's p-well junction carries each transfer at about 1 V of
+       forward bias, and other n+ in that p-well collect the electrons.
+     - Silicon risk to wake and vout_low
+     - Every core NMOS in a p-well and deep n-well pocket of its own, on its
+       body node, so only the pass device's own source and drain are in its
+       p-well.
+     - Run. Design bench pump on the extracted core: largest pass junction
+       forward bias 0.97 V (tt), 1.05 V (ss_cold), 0.87 V (ff_hot), each
+       device in design notes 2.7. The pockets are drawn by proc pocket of
+       layout/pump_core.tcl. LVS checks each p-well's node through the
+       transistor's body terminal; the deep n-well's tie to the same node
+       is drawn there but not checked, because Magic extracts no well diode.
+   * - D3
+     - Each series-MIM midpoint's only DC path is its n+ tap, whose leakage
+       at 125 C pulls it down until the stage-4 top MIM passes 5 V.
+     - Silicon risk to the MIMs
+     - A longest continuous enable of 1 s at 125 C in the README, for the
+       model to carry over repeated bursts (issue 7).
+     - Run. Design bench midpoint_leak at 125 C: 0.40 V/s (tt), 0.45 V/s
+       (ss), 0.35 V/s (ff); the rating is reached after 1.07 to 1.36 s
+       (design notes 2.8). The burst records of the model are not built yet.
+   * - D4
+     - The upper discharge device carries 1 to 2 mA at up to 8.8 V of drain
+       voltage in the first 50 ns of each disable.
+     - Silicon risk to that device
+     - 10 kOhm of res_high_po in series with the discharge stack.
+     - Run. Top bench prints the peak drain current and its drain voltage:
+       0.45 mA at 3.8 V (tt), 0.41 mA at 3.9 V (ss_cold), 0.45 mA at 4.0 V
+       (ff_hot); discharge 0.70 to 0.74 us (design notes 3.6).
+   * - D5
+     - Delaying en did not move the trip to the other clock phase, so the
+       ripple row was read from one phase only.
+     - Confidence in the ripple row
+     - vref moved by 3 mV either way with --at vref_level, at ff_hot and at
+       ff, 3.6 V, -40 C.
+     - Run. The trip moved to the other phase at ff_hot with vref 1.197 V:
+       ripple 133.95 mV against 113.6 to 113.9 mV, the worst of the six runs
+       and inside 200 mV (design notes 5.3).

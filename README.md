@@ -27,35 +27,32 @@ loses no threshold.
 
 ## 1. Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated
-with ngspice. Plain figures come from the CI run of `.ci/run` on a clean clone
-of commit 4a26ca1 (2026-12-24, 10 minutes on 8 cores). Figures marked * come
-from `signoff sim` runs of the same benches on the same day, at the corners
-that the CI run does not simulate for that row. The limits are the
-specification's.
+The pump core is drawn (`layout/pump_core.tcl`) and every figure in the
+columns tt, ss_cold and ff_hot below comes from its Magic extraction, with
+the other blocks (clock driver, comparator, divider, sequencer cells) still
+simulated as schematics because they are not drawn yet. Those figures come
+from the CI run of `.ci/run` on a clean clone of commit CI_COMMIT
+(CI_DATE, CI_MINUTES minutes on 8 cores). Figures marked * come from
+`signoff sim` runs of the same benches on the extracted core, at the corners
+that the CI run does not simulate for that row (design notes 7). The column
+"schematic" repeats the first circuit's figures at tt, ss_cold and ff_hot,
+all on schematics, from the CI run of commit 4a26ca1 (2026-12-24); design
+notes 8 explains every shift of more than 10%. All figures are from
+ngspice. The limits are the specification's.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Regulated level, mean (V) | 8.64 to 9.36 | 8.946 | 8.950 | 8.958 | top |
-| Lowest output while regulating (V) | at least 8.64 | 8.907 | 8.895 | 8.900 | top |
-| Highest output while regulating (V) | at most 9.36 | 8.983 | 8.995 | 9.014 | top |
-| Lowest and highest output with 3 sigma of trip (V) | 8.64 to 9.36 | 8.792, 9.117 | | | top, trip |
-| Wake-up to 2% with ready high (us) | at most 10 (stretch 5 at tt) | 3.45 | 5.40 | 2.35 | top |
-| Ripple peak-to-peak (mV) | at most 200 (stretch 100) | 76.8 | 100.7 | 113.9 | top |
-| Supply power while regulating (mW) | at most 1.0 at tt | 0.480 | 0.450 * | 0.514 * | top |
-| Disable to output below 3.6 V (us) | at most 5 | 0.49 | 0.51 | 0.51 | top |
-| Worst device voltage (% of rating, printed) | 100 | 93.2 | 94.0 | 92.0 | top |
-| Power-down current, both supplies (uA) | at most 2 at ff_hot | 0.146 * | 0.117 * | 0.488 | idle |
-| Unknown sequencer outputs after reset | 0 | 0 | | | logic (Icarus, RTL and netlist) |
-| Trip level, nominal (V) | | 8.958 * | 8.968 * | 8.957 * | trip |
-| Trip level, 3 sigma of 30 samples (V) | 8.64 to 9.36 | 8.857 to 9.063 | | | trip |
-| Trip level, sigma of 30 samples (mV) | widens the window | 34.3 | 36.7 * | 32.5 * | trip |
+RESULTS_TABLE
 
-The stretch ripple row is missed at ss_cold and ff_hot. The model, the
-logic bench around it, the flow, the layout and three of the four planted
-faults are not built yet and stand in `signoff/pending`. The one planted fault
-that is built (a sequencer flop without its reset) is caught by the reset
-test.
+The stretch ripple row is missed at ff_hot. The worst ripple of the runs
+that move the trip to either clock phase (review D5) is 133.95 mV at ff_hot
+with vref 3 mV low, inside the 200 mV limit (design notes 5.3). The row
+`ramp` of `signoff/pump_core.toml` (the core's own ramp through the clock
+driver, 6.2 us of the wake-up budget) is met with the extracted core and the
+driver's schematic, and stays in `signoff/pending` until the driver is
+drawn. The model, the logic bench around it, the flow, the datasheet and one
+of the four planted faults are not built yet and stand in `signoff/pending`.
+The three planted faults that are built are caught: a sequencer flop without
+its reset (reset test), phase a's output PMOS on vddl (ramp row) and the
+input header drawn a quarter wide (LVS).
 
 ## 2. Use
 
@@ -73,14 +70,28 @@ configuration in `signoff/`, prints `signoff/pending`, and ends with a line
 the sequencer to sky130_fd_sc_hd cells and writes the transistor-level
 subcircuit that the benches include (`build/logic/sequencer.spice`).
 
-Operating condition: `en` must be low for at least 3 `clk` cycles after both
+Operating conditions: `en` must be low for at least 3 `clk` cycles after both
 supplies are up. The system's power-on reset holds it there, because the
-sequencer's flops power up at random.
+sequencer's flops power up at random. A continuous enable must not last
+longer than 1 s at 125 C: each series-MIM midpoint drifts down by its tap's
+leakage at up to 0.45 V/s, and after about 1.07 s the stage-4 top MIM would
+pass its 5 V rating (review D3, design notes 2.8). At 27 C the same bench
+shows less than 1 mV/s. The model of the next issue is to carry the limit
+over repeated bursts.
+
+`make layout` draws the pump core with Magic from the kit's generators and
+writes `build/layout/pump_core.gds`; `make drc`, `make lvs` and `make pex`
+check and extract it with `signoff` (`signoff/pump_core.toml`), and `make
+plot` renders `doc/pump_core.png` from the GDS with KLayout's Python module
+(`$PYTHON_EXE`).
+
+![pump core](doc/pump_core.png)
 
 ## 3. Tools
 
-The project needs ngspice 45, Yosys with read_slang, Tcl 8.6 with tcllib, the
-sky130A PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the project's
+The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Magic,
+netgen, KLayout (and its Python module for `make plot`), Tcl 8.6 with tcllib,
+the sky130A PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the project's
 sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list
 `signoff/pending`, which CI prints.
@@ -92,9 +103,10 @@ The table below lists where things are.
 | Path | Content |
 |---|---|
 | spice/ | one block a file, hand-written SPICE, and the top level |
+| layout/ | the pump core's Magic script and the KLayout plot script |
 | rtl/, tb/ | the sequencer and its reset test |
-| benches/ | sign-off benches (top, trip, idle) and design benches |
+| benches/ | sign-off benches (top, trip, idle, pump_ramp) and design benches |
 | scripts/ | Tcl: synthesis, netlist writer, measurements, test driver |
 | tests/ | tcltest tests, their cases, planted faults |
 | signoff/ | locked limits copy, configuration, pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout plot |
