@@ -338,6 +338,15 @@ and each phase carries seven coupler units and three dummies (design notes
 2.6). Node wiring runs in metal 2 tracks between the devices and the
 couplers; each series midpoint has its drawn n+ tap (diode_pw2nd_11v0).
 
+The core's schematics (spice/pump_core.spice, spice/pump_stage.spice) now
+hold only drawn devices, since LVS compares them. Their wire loads, MIM
+bottom-plate estimates and the kit's parasitic-diode subcircuits (deep
+n-well and n-well to substrate) went. Extraction gives the wire, plate and
+well capacitance; the diodes' conduction is read from node voltages by the
+design bench pump (every junction to the substrate reverse-biased by at
+least 1.22 V), so no design bench needed the diode subcircuits back. A run
+with --schematic simulates the core without any of these capacitances.
+
 6.2 Tile mirror lost on a rerun
 -------------------------------
 
@@ -535,3 +544,29 @@ trip level 8.900 to 9.004 V at ss_cold (sigma 27.0 mV, 3 sigma 8.881 to
 9.026 V). Top bench at ff_hot with three mismatch samples (`--samples 3`,
 core of 48a7a9f): ripple 113.1 to 131.1 mV, highest output 9.000 to 9.076 V,
 lowest 8.887 to 8.945 V, wake-up 2.35 to 2.40 us, all within the limits.
+
+8. Extracted core against the schematic
+=======================================
+
+The README's results table puts the CI run of commit b8c8afb (top and idle
+benches on the extracted pump core, the other blocks schematics) beside the
+first circuit's CI run of commit 4a26ca1 (all schematics, with the core's
+wire, bottom-plate and well capacitance estimated by hand). Level, lowest and
+highest output, wake-up, power, worst device voltage and power-down current
+moved by at most 3.2% at every corner. Two figures moved by more than 10%:
+
+- Discharge to 3.6 V: 0.49, 0.51, 0.51 us became 0.70, 0.75, 0.70 us
+  (+37 to +47%). The cause is the 10 kOhm limit of review D4 in the discharge
+  path (design notes 3.6), a change of the circuit, not of extraction.
+- Ripple at ss_cold: 100.7 mV became 78.2 mV (-22%). The limit cycle at
+  ss_cold moves with small changes of the deck (88.3 and 100.7 mV from two
+  equivalent decks, design notes 5.3), and the ripple depends on which clock
+  phase the trip meets; no single change of capacitance was traced as its
+  cause. tt and ff_hot moved by less than 1%.
+
+The core's own ramp (row ramp of signoff/pump_core.toml, CI run of b8c8afb)
+takes 3.106, 4.933 and 2.057 us at tt, ss_cold and ff_hot on the extracted
+core, against 2.957, 4.556 and 1.982 us on its schematic, which now holds only
+drawn devices (`signoff sim -j 1 signoff/pump_core.toml pump_ramp --corner C
+--schematic`, commit b8c8afb): 4 to 8% slower from the capacitance that
+extraction adds, inside the 6.2 us budget at every corner.

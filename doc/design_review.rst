@@ -144,7 +144,7 @@ The table below holds every finding.
      - Run. signoff/demand_boost.toml gives pump_core its layout, so CI's
        top and idle benches simulate the core as Magic extracts it, with
        the other blocks still schematics. Every top row is met at tt,
-       ss_cold and ff_hot (README, section 1, CI_RUN_NAME); the largest
+       ss_cold and ff_hot (README, section 1, CI run of commit b8c8afb); the largest
        shifts against the schematic are explained in design notes 8.
    * - S2
      - A PMOS output switch conducting through its p+/n-well junction loses
