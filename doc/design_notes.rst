@@ -230,9 +230,10 @@ The upper discharge device, its gate at VDD, carried 1 to 2 mA at up to
 snapback hazard that the voltage-only stress row does not see. 10 kOhm of
 res_high_po (1.41 x 42.2 um) now sits between vout and its drain. The top
 bench prints the peak drain current after disable and the drain-source
-voltage at that moment: 0.451 mA at 3.76 V (tt), 0.410 mA at 3.87 V
-(ss_cold), 0.455 mA at 3.99 V (ff_hot, --at vref_level=1.203), and
-0.626 mA at 2.17 V at ff, 3.6 V, -40 C (runs of section 7, extracted core).
+voltage at that moment: 0.451 mA at 3.76 V (tt), 0.410 mA at 3.91 V
+(ss_cold) and 0.455 mA at 3.99 V (ff_hot) in the CI run of commit b8c8afb,
+and 0.626 mA at 2.11 V at ff, 3.6 V, -40 C (section 7), all on the extracted
+core.
 The discharge to 3.6 V now takes 0.70 to 0.74 us against 0.49 to 0.51 us
 before, well inside the 5 us limit.
 
