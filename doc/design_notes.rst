@@ -113,7 +113,7 @@ stages 2 to 4 four units (two above the midpoint, two below), 26 units in
 all. The couplers form one block of 16 columns of two units, six of them
 shorted dummies so that every unit has the same neighbours, about
 486 x 62 um, and the core is about 486 x 119 um (pump_core.area_um2 = 57712
-from `make lvs`). The phase buses now run inside the core along that block,
+from `make lvs` at commit 6a4d10e). The phase buses now run inside the core along that block,
 so the top level keeps only the route from the driver to the core's pins
 (10 fF a phase in spice/demand_boost.spice).
 
@@ -166,8 +166,9 @@ crossings of section 7 the largest pass junction bias is 1.13 V, at ff,
 ---------------------------------------
 
 Each series-MIM midpoint's only DC path is its 1 um2 n+ tap. At 125 C the tap
-leaks 2.39 pA (design bench midpoint_leak, 10 ms, one midpoint of stage 2 and
-one of stage 4), which pulls the 6 pF midpoint down by 0.40 V/s at tt,
+leaks 2.39 pA (design bench midpoint_leak, commit 6a4d10e at tt and ss,
+48a7a9f at ff, 10 ms, one midpoint of stage 2 and one of stage 4, each
+written in the deck from kit devices as in the core's schematic), which pulls the 6 pF midpoint down by 0.40 V/s at tt,
 0.45 V/s at ss and 0.35 V/s at ff
 (`signoff sim -j 1 benches/design/design.toml midpoint_leak --corner tt --at temp=125`,
 likewise ss_cold with --at temp=125, and ff_hot). The stage-4 top MIM peaks at
@@ -261,8 +262,9 @@ A 0.5 ns limit moved vout by 15 mV and was not taken.
 5.1 Comparator offset over its share
 ------------------------------------
 
-The trip level's sigma is 34.3 mV at tt (bench trip, 30 samples) against the
-30 mV budget. The divider ratio takes 9.6 mV of it and the comparator offset,
+The trip level's sigma was 34.3 mV at tt (bench trip, 30 samples, schematic,
+CI run of commit 4a26ca1) against the 30 mV budget; the CI run of commit
+b8c8afb, with the same divider and comparator schematics, gave 26.1 mV. The divider ratio takes 9.6 mV of it and the comparator offset,
 3.2 to 3.9 mV sigma at fb against 2.8 mV, the rest. Larger pair and load
 devices cost 1 to 8 ns of delay. trip_3sigma and both 3-sigma goals are met
 with margin, so the sizes stand for now.
@@ -270,11 +272,12 @@ with margin, so the sizes stand for now.
 5.2 Comparator delay at the hot, low-supply crossings
 -----------------------------------------------------
 
-At 10 mV of overdrive the comparator takes 22.0 ns at ff, 3.0 V, 125 C and
-22.5 ns at ss, 3.0 V, 125 C (bench cmp_delay, one run each), over the 20 ns
-target. A tail ratio of 8 instead of 6 gives about 19.9 ns for about 10% more
+At 10 mV of overdrive the comparator (schematic) takes 24.2 ns at ff, 3.0 V,
+125 C, 21.1 ns at ss, 3.0 V, 125 C, 23.0 ns at fs and 20.0 ns at sf with
+VDD 3.0 V, vddl 1.98 V, 125 C (bench cmp_delay, one run each, section 7.1),
+over the 20 ns target. A tail ratio of 8 instead of 6 gives about 19.9 ns for about 10% more
 current and a larger offset shift when hot. The ripple row, which this delay
-feeds, is met at every corner.
+feeds, is met at every corner and crossing (section 7.1).
 
 5.3 Trip phase runs (review D5)
 -------------------------------
@@ -284,7 +287,8 @@ did not move the trip to the other clock phase. The sequencer starts the pump
 at the same clk edge in all four runs, and the ripple stayed at 113.9 to
 114.0 mV. The reference is now the handle: vref 3 mV above and below its
 1.2 V moves the trip by about 22 mV at vout, a quarter of a pump step, and
-so the phase in which the limit cycle trips. On the extracted core
+so the phase in which the limit cycle trips. On the extracted core of commit
+48a7a9f, with the other blocks schematics
 (`signoff sim -j 1 benches/design/design.toml top --corner C --at vref_level=V`):
 
 .. list-table::
@@ -303,8 +307,9 @@ so the phase in which the limit cycle trips. On the extracted core
      - 110.68; 8.877, 8.988
      - 117.84; 8.897, 9.015
 
-The 1.200 V column comes from the runs of section 7 (ff_hot with
---corner ff_hot, and ff_3v6_cold). The ripple
+The 1.200 V column comes from runs without --at: ff_hot on the core of
+commit 48a7a9f, ff_3v6_cold the crossing run of section 7.1 (core of
+6a4d10e, which adds only dummy MIM units). The ripple
 row is read as the worst of these runs, 133.95 mV at ff_hot with vref
 1.197 V, inside the 200 mV limit; the 100 mV stretch row is missed there as
 in every ff run.
@@ -313,7 +318,7 @@ The limit cycle itself is sensitive to small changes. Two runs of bench top at
 ss_cold with equivalent decks gave a ripple of 88.3 mV and 100.7 mV (lowest
 output 8.907 V and 8.895 V), with the same wake-up time. The second deck had
 the load moved into benches/load.inc, an en_delay parameter of zero added and
-the temperature written as -40.0 (make sim). The CI run gave 100.7 mV. The ripple row is read as
+the temperature written as -40.0 (make sim). The CI run of commit 4a26ca1 (schematic) gave 100.7 mV. The ripple row is read as
 the larger of such runs, and both are within the specification's limit.
 
 5.4 Repeated level_shifter subcircuit
@@ -380,9 +385,13 @@ names in the layout, so one name serves the schematic and the extracted core.
 
 The first circuit fault planted for the ramp row held the input header off
 (off_h from the wrong level-shifter output). ngspice took more than 7 minutes
-of CPU for the 10 us ramp at tt against about 6 s, too slow for CI. The fault
+of CPU for the 10 us ramp at tt (`signoff run signoff/pump_core.toml --only
+faults`, stopped by hand) against about 6 s without the fault, too slow for
+CI. The fault
 is now phase a's output PMOS on vddl (tests/faults/phase_a_on_vddl.patch),
-which misses the ramp at ss_cold in about 40 s. The ramp bench prints the
+which misses the ramp at ss_cold in 37 s (`signoff sim -j 1
+signoff/pump_core.toml pump_ramp --corner ss_cold` on a patched copy, 9.9 us
+printed). The ramp bench prints the
 run's length, 9.9 us, where vout never reaches the level, so such a fault
 gives a figure that fails the row instead of a run with no value.
 
@@ -404,6 +413,7 @@ vddl and temperature. vddl is 1.62 V unless named. The driver, pump and top
 benches simulate the extracted pump core: the driver and pump runs, and idle
 at the two ss corners, the core of commit 48a7a9f, the other idle runs and
 every top run that of commit 6a4d10e, which adds only the dummy MIM units.
+The shifter, cmp_delay and trip benches hold only schematic blocks.
 Every run ended without error.
 
 .. list-table::
@@ -538,7 +548,7 @@ stopped working, so no crossing was added to the project's configuration.
 7.2 Mismatch
 ------------
 
-Trip bench, 30 samples
+Trip bench (divider and comparator schematics), 30 samples, commit 48a7a9f
 (`signoff sim -j 1 benches/design/design.toml trip --corner C --samples 30`):
 trip level 8.900 to 9.004 V at ss_cold (sigma 27.0 mV, 3 sigma 8.881 to
 9.043 V) and 8.889 to 8.992 V at ff_hot (sigma 25.4 mV, 3 sigma 8.874 to
@@ -561,7 +571,7 @@ moved by at most 3.2% at every corner. Two figures moved by more than 10%:
   path (design notes 3.6), a change of the circuit, not of extraction.
 - Ripple at ss_cold: 100.7 mV became 78.2 mV (-22%). The limit cycle at
   ss_cold moves with small changes of the deck (88.3 and 100.7 mV from two
-  equivalent decks, design notes 5.3), and the ripple depends on which clock
+  equivalent schematic decks, design notes 5.3), and the ripple depends on which clock
   phase the trip meets; no single change of capacitance was traced as its
   cause. tt and ff_hot moved by less than 1%.
 

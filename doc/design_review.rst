@@ -172,7 +172,8 @@ The table below holds every finding.
      - Every core NMOS in a p-well and deep n-well pocket of its own, on its
        body node, so only the pass device's own source and drain are in its
        p-well.
-     - Run. Design bench pump on the extracted core: largest pass junction
+     - Run. Design bench pump on the extracted core of commit 6a4d10e,
+       driver schematic: largest pass junction
        forward bias 0.97 V (tt), 1.05 V (ss_cold), 0.87 V (ff_hot), each
        device in design notes 2.7. The pockets are drawn by proc pocket of
        layout/pump_core.tcl. LVS checks each p-well's node through the
@@ -184,7 +185,8 @@ The table below holds every finding.
      - Silicon risk to the MIMs
      - A longest continuous enable of 1 s at 125 C in the README, for the
        model to carry over repeated bursts (issue 7).
-     - Run. Design bench midpoint_leak at 125 C: 0.40 V/s (tt), 0.45 V/s
+     - Run. Design bench midpoint_leak at 125 C, kit devices in the deck,
+       commits 6a4d10e and 48a7a9f: 0.40 V/s (tt), 0.45 V/s
        (ss), 0.35 V/s (ff); the rating is reached after 1.07 to 1.36 s
        (design notes 2.8). The burst records of the model are not built yet.
    * - D4
@@ -192,7 +194,8 @@ The table below holds every finding.
        voltage in the first 50 ns of each disable.
      - Silicon risk to that device
      - 10 kOhm of res_high_po in series with the discharge stack.
-     - Run. Top bench prints the peak drain current and its drain voltage:
+     - Run. Top bench (extracted core, CI run of commit b8c8afb) prints the
+       peak drain current and its drain voltage:
        0.45 mA at 3.8 V (tt), 0.41 mA at 3.9 V (ss_cold), 0.45 mA at 4.0 V
        (ff_hot); discharge 0.70 to 0.74 us (design notes 3.6).
    * - D5
@@ -201,6 +204,7 @@ The table below holds every finding.
      - Confidence in the ripple row
      - vref moved by 3 mV either way with --at vref_level, at ff_hot and at
        ff, 3.6 V, -40 C.
-     - Run. The trip moved to the other phase at ff_hot with vref 1.197 V:
+     - Run. Top bench on the extracted core of commit 48a7a9f. The trip
+       moved to the other phase at ff_hot with vref 1.197 V:
        ripple 133.95 mV against 113.6 to 113.9 mV, the worst of the six runs
        and inside 200 mV (design notes 5.3).

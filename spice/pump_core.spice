@@ -43,7 +43,9 @@ Xclamp_b4       b2      b2      b4      b2      sky130_fd_pr__nfet_g5v0d10v5  w=
 * holds about VDD and has one unit. Stages 2 to 4 hold more than the MIM's 5 V
 * rating, so each has two pairs of units in series (3 pF and 3 pF, 1.5 pF in
 * all). The series midpoint has no other DC path, so an n+ tap sets its level
-* and keeps it from going below the substrate.
+* and keeps it from going below the substrate. The layout adds six dummy units
+* with both plates on a phase, so that every unit has the same neighbours;
+* LVS drops them as shorted, so they are not listed here.
 Xcouple1a       a1      pha     sky130_fd_pr__cap_mim_m3_1  w=27.3  l=27.3  $ 1.5 pF
 Xcouple1b       b1      phb     sky130_fd_pr__cap_mim_m3_1  w=27.3  l=27.3
 Xcouple2a_top1  a2      mid2a   sky130_fd_pr__cap_mim_m3_1  w=27.3  l=27.3  $ 3 pF a pair

@@ -67,11 +67,13 @@ samples a sigma is itself uncertain by about 13%.
 
 The stretch ripple row is missed at ff_hot, as on the schematic. The worst
 ripple of the runs that move the trip to either clock phase (review D5) is 133.95 mV at ff_hot
-with vref 3 mV low, inside the 200 mV limit (design notes 5.3). The row
+with vref 3 mV low, inside the 200 mV limit (extracted core of commit
+48a7a9f, design notes 5.3). The row
 `ramp` of `signoff/pump_core.toml` (the core's own ramp through the clock
 driver, 6.2 us of the wake-up budget) is met with the extracted core and the
-driver's schematic, and stays in `signoff/pending` until the driver is
-drawn. The model, the logic bench around it, the flow, the datasheet and one
+driver's schematic. signoff judges a row as extracted only when every block
+in its bench is drawn, and the architecture draws only the core, so the row
+stands in `signoff/pending` with that figure. The model, the logic bench around it, the flow, the datasheet and one
 of the four planted faults are not built yet and stand in `signoff/pending`.
 The three planted faults that are built are caught: a sequencer flop without
 its reset (reset test), phase a's output PMOS on vddl (ramp row) and the
