@@ -18,7 +18,7 @@ LOGIC     := build/logic/sequencer.spice
 CONFIGS   := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all logic sim test unit signoff pending layout drc lvs pex plot fit datasheet flow clean
+.PHONY: all logic sim test unit signoff pending layout drc lvs pex plot fit bursts datasheet flow clean
 
 all: logic
 
@@ -65,8 +65,22 @@ plot: doc/pump_core.png
 doc/pump_core.png: $(CORE_GDS) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(CORE_GDS) pump_core $@ 900
 
+# ---- real-number model: fit from block runs, then long burst records ----
+# CORNER is tt, ss or ff (the locked corners) or a corner's own name
+FIT_CORNER = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
+
+fit: $(CORE_GDS)
+	signoff sim -j 1 signoff/demand_boost.toml model --corner $(FIT_CORNER) --out build/fit/$(FIT_CORNER)
+
+bursts: $(CORE_GDS)
+	tclsh scripts/bursts.tcl build/bursts
+
+# ---- sequencer: stock OpenROAD flow on sky130hd ----
+flow:
+	tclsh flow/flow.tcl
+
 # ---- parts not built yet: each is listed in signoff/pending ----
-fit datasheet flow:
+datasheet:
 	@echo "make $@: not built yet; listed in signoff/pending" >&2
 	@exit 1
 

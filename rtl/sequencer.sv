@@ -22,6 +22,7 @@ module sequencer #(
   logic cmp_last;
   logic [3:0] blank_count;
   logic blank_done;
+  logic run_armed;
   logic run_clear_n;
 
   // root clock gate
@@ -89,16 +90,20 @@ module sequencer #(
 
   // run
   // A rising cmp_out clears run at once, so both phases stop inside the
-  // half-cycle in flight. The set side samples cmp_sync1, which still holds
-  // the high level at the first edge after a trip that spanned an edge, so
-  // that edge loads a zero and the clear's release cannot race it.
+  // half-cycle in flight. run_armed shares the clear and rises at the first
+  // edge after its release, and run at the second. Only run_armed can see the
+  // release inside its recovery window; run samples its old low level there
+  // and reads it one cycle later, resolved.
   assign run_clear_n = en & ~cmp_out;
 
   always_ff @(posedge core_clk or negedge run_clear_n) begin
-    if (!run_clear_n)
-      run <= 1'b0;
-    else
-      run <= active & ~cmp_sync1;
+    if (!run_clear_n) begin
+      run_armed <= 1'b0;
+      run       <= 1'b0;
+    end else begin
+      run_armed <= 1'b1;
+      run       <= active & run_armed;
+    end
   end
 
 endmodule
