@@ -75,14 +75,50 @@ fit: $(CORE_GDS)
 bursts: $(CORE_GDS)
 	tclsh scripts/bursts.tcl build/bursts
 
+build/bursts/summary.txt: | $(CORE_GDS)
+	tclsh scripts/bursts.tcl build/bursts
+
 # ---- sequencer: stock OpenROAD flow on sky130hd ----
 flow:
 	tclsh flow/flow.tcl
 
-# ---- parts not built yet: each is listed in signoff/pending ----
-datasheet:
-	@echo "make $@: not built yet; listed in signoff/pending" >&2
-	@exit 1
+# ---- datasheet: the last sign-off run beside the design runs ----
+# The sign-off reports are those of the last signoff run (make test runs it);
+# with none, they are made here. Everything under build/datasheet is run anew.
+SHEET         := build/datasheet
+SHEET_CORNERS := tt ss_cold ff_hot
+SHEET_FITS    := $(foreach corner,$(SHEET_CORNERS),$(SHEET)/fit/$(corner)/spec/values.csv)
+SHEET_LABEL    = make datasheet at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes'), $(shell date -u +%Y-%m-%d)
+SIGNOFF_LAST  := build/signoff/demand_boost/report.json build/signoff/pump_core/report.json
+
+build/signoff/%/report.json: | $(LOGIC) $(CORE_GDS)
+	signoff run signoff/$*.toml
+
+$(SHEET)/fit/%/spec/values.csv: | $(CORE_GDS)
+	signoff sim -j 1 signoff/demand_boost.toml model --corner $* --out $(SHEET)/fit/$*
+
+# every block as its schematic, at the sign-off corners
+$(SHEET)/schematic/spec/values.csv: | $(LOGIC)
+	signoff sim -j 3 signoff/demand_boost.toml top idle --schematic --out $(SHEET)/schematic
+
+# regulated output against sink current and against VDD at tt
+# The heavier sinks wake up late, so those runs are 20 us long
+# (design notes 11.1 on why the sweep skips 40u).
+$(SHEET)/curves/done: | $(LOGIC) $(CORE_GDS)
+	signoff sim -j 4 benches/design/design.toml regulation --corner tt --at iload=1u,5u,10u,20u,30u,50u --at tstop=20u --out $(SHEET)/curves/load_sweep
+	signoff sim -j 4 benches/design/design.toml regulation --corner tt --at vdd=3.0,3.15,3.3,3.45,3.6 --out $(SHEET)/curves/vdd_sweep
+	touch $@
+
+# make -j 3 below may run a fit, the schematic runs and a sweep at once:
+# 1 + 3 + 4 ngspice threads, the machine's 8 cores.
+datasheet: $(SIGNOFF_LAST) build/bursts/summary.txt doc/pump_core.png
+	rm -rf $(SHEET)
+	$(MAKE) -j 3 $(SHEET_FITS) $(SHEET)/schematic/spec/values.csv $(SHEET)/curves/done
+	tclsh scripts/plots.tcl doc --label "$(SHEET_LABEL)" \
+	    --top-runs build/signoff/demand_boost/spec/top --curves $(SHEET)/curves \
+	    --model-wave $(SHEET)/fit/tt/spec/model/tt/model_top.dat \
+	    --transistor-wave build/signoff/demand_boost/spec/top/tt/top.dat
+	tclsh scripts/datasheet.tcl scripts/datasheet.rst.in doc/datasheet.rst "$(SHEET_LABEL)"
 
 clean:
 	rm -rf build

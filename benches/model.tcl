@@ -111,15 +111,21 @@ set charge [fit::internal_charge $voc $rout $rdiv $isink \
     [expr {$cload + $cdiv}]]
 set cint [dict get $charge cint]
 
-# the stiffer line at a low output, from the mean currents from 2 to 3 V and
-# from 3 to 4 V
-foreach level {2000 3000 4000} {
-    if {$level ni $reached} { fail "the pump's output never reaches [expr {$level / 1e3}] V" }
+# the stiffer line at a low output, from the mean currents over the first two
+# volts climbed once the pump runs
+# At ff_hot the header alone lifts the output past 2 V before run rises, so
+# the climb starts at the first whole volt above that level.
+set climb [fit::climb [dict get $pump vstart_v]]
+foreach volts $climb {
+    if {$volts * 1000 ni $reached} { fail "the pump's output never reaches $volts V" }
 }
 set ctotal [dict get $charge ctotal]
-set low [fit::line \
-    [fit::pump_current $ctotal $rdiv $isink 2.0 [dict get $pump wake_2000] 3.0 [dict get $pump wake_3000]] \
-    [fit::pump_current $ctotal $rdiv $isink 3.0 [dict get $pump wake_3000] 4.0 [dict get $pump wake_4000]]]
+set points {}
+foreach {from to} [list {*}[lrange $climb 0 1] {*}[lrange $climb 1 2]] {
+    lappend points [fit::pump_current $ctotal $rdiv $isink \
+        $from [dict get $pump wake_[expr {$from * 1000}]] $to [dict get $pump wake_[expr {$to * 1000}]]]
+}
+set low [fit::line {*}$points]
 
 # comparator, ramped at the output's slopes in regulation
 # A pump that settles below the trip gives the slope at its highest crossing.
@@ -193,6 +199,8 @@ set printed [list \
     slope_up_v_per_us   [expr {$slope_up / 1e6}] \
     slope_down_v_per_us [expr {$slope_down / 1e6}] \
     vreg_v        [dict get $figures vreg_v] \
+    vreg_min_v    [dict get $figures vreg_min_v] \
+    vreg_max_v    [dict get $figures vreg_max_v] \
     ripple_mv     [dict get $figures ripple_mv] \
     pwr_mw        [dict get $figures pwr_mw] \
     tdis_us       [dict get $figures tdis_us] \

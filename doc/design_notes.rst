@@ -581,3 +581,111 @@ core, against 2.957, 4.556 and 1.982 us on its schematic, which now holds only
 drawn devices (`signoff sim -j 1 signoff/pump_core.toml pump_ramp --corner C
 --schematic`, commit b8c8afb): 4 to 8% slower from the capacitance that
 extraction adds, inside the 6.2 us budget at every corner.
+
+9. Real-number model
+====================
+
+9.1 How it is fitted
+--------------------
+
+`make fit CORNER=C` runs the model bench (`benches/model.tcl`) through
+`signoff sim`. It simulates four block decks in `benches/model/` on the
+corner's models and netlists: the divider (resistance and the capacitance a
+100 mV step sees), the discharge from 9 V into the top bench's load, the pump
+core through the clock driver (settled at two loads, then waking into 50 pF
+and 5 uA) and the comparator behind the divider (slow ramps for its trip
+levels, then ramps at the pump's slopes for its delays). The pump's
+open-circuit voltage and output resistance come from the two settled loads
+and its internal charge (review R9) from the wake-up's crossings of 5 and
+8.9 V. The model then runs the top bench's sequence in Icarus, and
+`post_top.tcl` measures its waveform exactly as it measures the transistors'.
+
+9.2 Wake-up too late at typical, three attempts
+-----------------------------------------------
+
+The goal model_wake_error_pct allows 10% between the model's wake-up and the
+transistors' at tt, 3.450 us in the CI run of b8c8afb. Each attempt ran
+`signoff sim -j 1 signoff/demand_boost.toml model --corner tt` on the working
+tree that became commit fc3d70f.
+
+1. Open-circuit voltage, output resistance and internal charge alone
+   (16.0 V, 74 kOhm, 8.1 pF): 4.05 us, 17% late. Below 5 V the model rose
+   more slowly than the transistors, although it tracked them from 5 V up.
+2. The output also charges through the header and the pass devices as soon as
+   `active` rises, before any pumping; the pump deck now holds run low for
+   1 us after active and measures that level and its 90% time (1.43 V,
+   2.3 kOhm into the load): 3.80 us, 10.1% late.
+3. From 2 to 4 V the transistor pump gives 200 to 300 uA, against 170 to 190 uA
+   on its 9 V line, because the start-up clamps let charge skip stages. A
+   second, stiffer line fitted from the mean currents of the wake-up between
+   2, 3 and 4 V (7.6 V behind 21 kOhm) now carries the pump wherever it gives
+   more current: 3.55 us, 2.9% late, with level 8.949 V and ripple 70.3 mV
+   against 8.944 V and 76.5 mV.
+
+The model leaves out the sequencer's own supply current and the pump
+driver's switching current while the pump is idle, so its power (0.28 mW at
+tt) is below the transistors' (0.49 mW). Power is not one of its rows.
+
+9.3 Low-output line at ff_hot
+-----------------------------
+
+The first fit at ff_hot stopped with "the current does not fall as the level
+rises" (`signoff sim -j 1 signoff/demand_boost.toml model --corner ff_hot`,
+working tree after commit fc3d70f). At 3.6 V and 125 C the header and the
+pass devices alone lift the output to 2.20 V before run rises, so the 2 V
+crossing came in that phase and the mean current from 2 to 3 V (75 uA)
+included the wait for run. The stiffer line is now fitted over the first two
+volts that the output climbs once the pump runs, from the first whole volt
+above the header's level (3 to 5 V at ff_hot, 2 to 4 V at tt and ss_cold).
+The fit at ff_hot then gives 13.0 V behind 34.7 kOhm for that line and a
+model wake-up of 2.45 us, against 2.35 us on the transistors in the sign-off
+run of the same tree. The tt fit is unchanged.
+
+10. Sequencer
+=============
+
+10.1 run's clear released near its setting edge
+-----------------------------------------------
+
+The sequencer bench (`tb/sequencer_tb.sv`) drives a comparator pulse shorter
+than a clock cycle that ends 0.5 ns before an edge. run's asynchronous clear
+was released there while its D input, which sampled the synchronised
+comparator a cycle earlier, was still high, so the edge set run inside its
+recovery window, on the RTL and on the netlist. On silicon run could go
+metastable and give a short pump half-cycle. run now has a companion flop,
+run_armed, on the same clear with D tied high, and run loads active and
+run_armed. Only run_armed can see the release near an edge; run reads it a
+cycle later, so the pump restarts at the second edge after a trip ends. The
+bench's 31,938 checks then pass on both views (`tclsh scripts/logic.tcl`,
+commit fc3d70f). The top bench at ff_hot, on the extracted core, gives
+ripple 113.5 mV and level 8.954 V, as before (`signoff sim -j 1
+signoff/demand_boost.toml top --corner ff_hot`, commit fc3d70f).
+
+10.2 Stock flow
+---------------
+
+`make flow` runs the kit's stock OpenROAD flow on the sequencer with the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty and a 5% derate.
+At full supply the kit's cold ff view is faster than its 100 C one, so it
+serves for hold. Left to itself, the flow's port buffering chose
+clkdlybuf4s15_1, a delay cell in which Magic found 14 licon.8a errors, so
+the flow is given buf_2 for the ports. en and cmp_out are asynchronous: their
+paths are bounded at 5 ns and have no hold check. Commit fc3d70f routes with
+no violations, 3.23 ns of setup slack (slow) and 0.15 ns of hold slack
+(fast).
+
+11. Datasheet curves
+====================
+
+11.1 A sink that wakes inside the averaging window
+--------------------------------------------------
+
+The regulation bench averages the last 3 us of its run. With iload=40u
+(85.3 uA sunk at 9 V, tt) ready rose 18.7 us after en in a 20 us run, inside
+that window, so the mean mixed the climb with regulation (`signoff sim -j 5
+benches/design/design.toml regulation --corner tt --at iload=40u --at
+tstop=20u`, working tree after fc3d70f). `scripts/plots.tcl` now refuses a
+run whose ready rises inside its window, and the load sweep steps from 30u
+(66.4 uA, ready at 5.2 us) to 50u, which the pump can't bring to the trip
+level: 93.5 uA sunk, 8.576 V at the end of 20 us and ready never rose (the
+same command with iload=50u). The plot marks that point as not regulating.

@@ -44,8 +44,10 @@ The table below holds every finding.
      - One latch-based clock gate on en at the sequencer's root, every flop
        reset asynchronously while en is low.
      - Run. Bench idle as for R1, clk running through the 4 us disabled
-       window. No logic bench yet (listed in signoff/pending), so the check
-       that no flop clock moves while en is low is not made.
+       window. The sequencer bench (tb/sequencer_tb.sv, row logic_bench)
+       checks at every step that the gated flop clock and pump_clk do not
+       rise while en is low, on the RTL and on the synthesised netlist:
+       0 failures in the sign-off run of the working tree after fc3d70f.
    * - R3
      - A p-well tied to the conducting source forward-biases in the blocking
        half-cycle and hands the stage's charge back.
@@ -115,7 +117,11 @@ The table below holds every finding.
      - Blocks model_wake_error_pct
      - The model carries the pump's internal charge, fitted from a
        pump-through-driver transient.
-     - Not built yet (model), listed in signoff/pending.
+     - Run. make fit CORNER=tt (extracted core): model wake-up 3.55 us
+       against 3.45 us on the transistors, error 2.9% against 10%, in the
+       sign-off run of the working tree after fc3d70f. Three attempts are
+       in design notes 9.2, a second pump line for the start-up clamps
+       among them.
    * - R10
      - The top bench may take 4 to 8 minutes a corner.
      - Margin
@@ -188,7 +194,9 @@ The table below holds every finding.
      - Run. Design bench midpoint_leak at 125 C, kit devices in the deck,
        commits 6a4d10e and 48a7a9f: 0.40 V/s (tt), 0.45 V/s
        (ss), 0.35 V/s (ff); the rating is reached after 1.07 to 1.36 s
-       (design notes 2.8). The burst records of the model are not built yet.
+       (design notes 2.8). make bursts runs 1,000 bursts of 15 us on the
+       model fitted at tt and 125 C and records the midpoint offset of each;
+       its summary is in doc/datasheet.rst.
    * - D4
      - The upper discharge device carries 1 to 2 mA at up to 8.8 V of drain
        voltage in the first 50 ns of each disable.

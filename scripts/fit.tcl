@@ -47,6 +47,16 @@ proc fit::line {lower upper} {
     return [dict create voc [expr {$v1 + $i1 * $rout}] rout $rout]
 }
 
+# three whole-volt levels, 1 V apart, that the output climbs once the pump
+# runs: from 2 V, or from the first whole volt above what the header gives
+proc fit::climb {vstart} {
+    if {![string is double -strict $vstart] || $vstart < 0} {
+        fit::error "the header's level must be a number of at least 0 V, not '$vstart'"
+    }
+    set first [expr {max(2, int(floor($vstart)) + 1)}]
+    return [list $first [expr {$first + 1}] [expr {$first + 2}]]
+}
+
 # settled level and time constant of a source voc behind rout, loaded by a
 # resistor rdiv and a constant sink isink
 proc fit::thevenin {voc rout rdiv isink} {

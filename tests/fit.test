@@ -82,6 +82,18 @@ test line-rising-current "a current that rises with the level fails" -body {
 } -returnCodes error -match glob -result {fit: the current does not fall*}
 
 # ---- discharge path ----
+test climb-low-header "a header level below 2 V climbs from 2 V" -body {
+    list [fit::climb 1.43] [fit::climb 0]
+} -result {{2 3 4} {2 3 4}}
+
+test climb-high-header "a header level of 2.2 V climbs from 3 V, and 3.0 V from 4 V" -body {
+    list [fit::climb 2.2] [fit::climb 3.0]
+} -result {{3 4 5} {4 5 6}}
+
+test climb-garbled "a header level that is not a number fails" -body {
+    fit::climb 2.2V
+} -returnCodes error -match glob -result {*not '2.2V'*}
+
 test discharge-known "15 kOhm from its fall time" -body {
     set parallel [expr {1.0 / (1.0 / 15e3 + 1.0 / 1.8e6)}]
     set tfall [fit::fall_time 50.3e-12 $parallel 5e-6 9.0 3.6]

@@ -1,0 +1,4 @@
+* The cells of bench regulation
+* pump_core, extracted by Magic
+.subckt pump_core vdd vss pha phb off_h vout
+.ends pump_core

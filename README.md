@@ -73,11 +73,11 @@ with vref 3 mV low, inside the 200 mV limit (extracted core of commit
 driver, 6.2 us of the wake-up budget) is met with the extracted core and the
 driver's schematic. signoff judges a row as extracted only when every block
 in its bench is drawn, and the architecture draws only the core, so the row
-stands in `signoff/pending` with that figure. The model, the logic bench around it, the flow, the datasheet and one
-of the four planted faults are not built yet and stand in `signoff/pending`.
-The three planted faults that are built are caught: a sequencer flop without
-its reset (reset test), phase a's output PMOS on vddl (ramp row) and the
-input header drawn a quarter wide (LVS).
+stands in `signoff/pending` with that figure; it is the only row there.
+The four planted faults are caught: a sequencer flop without its reset (reset
+test), phase a's output PMOS on vddl (ramp row), the input header drawn a
+quarter wide (LVS) and the pump's phase buffers put on vddl (the model's
+wake-up row, through the fit).
 
 ## 2. Use
 
@@ -101,8 +101,25 @@ sequencer's flops power up at random. A continuous enable must not last
 longer than 1 s at 125 C: each series-MIM midpoint drifts down by its tap's
 leakage at up to 0.45 V/s, and after about 1.07 s the stage-4 top MIM would
 pass its 5 V rating (review D3, design notes 2.8). At 27 C the same bench
-shows less than 1 mV/s. The model of the next issue is to carry the limit
-over repeated bursts.
+shows less than 1 mV/s. `make bursts` carries the drift over 1,000
+repeated write bursts on the model; its result is in the datasheet.
+
+`make fit CORNER=tt` (or ss, ff, or any corner's name) fits the real-number
+model (`model/demand_boost_model.sv`) from block runs of the pump through its
+clock driver, the divider and the comparator at that corner, prints the
+fitted parameters with their units, runs the model through the top bench's
+sequence around the sequencer's RTL and prints its `twake_us`. `make bursts`
+runs the model fitted at tt and 125 C through 1,000 write bursts and writes
+`build/bursts/records.txt` and `summary.txt`. `make flow` runs the stock
+OpenROAD flow (ORFS in `$FLOW_HOME`, sky130hd) on the sequencer and prints
+`route_violations`, `setup_slack_ns` and `hold_slack_ns`.
+
+`make datasheet` writes `doc/datasheet.rst` and its plots in `doc/` from the
+last sign-off run (`build/signoff`, made by `make test`; run here when there
+is none) and runs of its own: the fit at three corners, every block as its
+schematic, and the regulation bench against load and VDD. It refuses a
+sign-off run whose inputs differ from the sources, and names the commit in
+every table and plot. It needs gnuplot (Debian's `gnuplot-nox`).
 
 `make layout` draws the pump core with Magic from the kit's generators and
 writes `build/layout/pump_core.gds`; `make drc`, `make lvs` and `make pex`
@@ -115,8 +132,9 @@ plot` renders `doc/pump_core.png` from the GDS with KLayout's Python module
 ## 3. Tools
 
 The project needs ngspice 45, Yosys with read_slang, Icarus Verilog, Magic,
-netgen, KLayout (and its Python module for `make plot`), Tcl 8.6 with tcllib,
-the sky130A PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the project's
+netgen, KLayout (and its Python module for `make plot`), OpenROAD with the
+OpenROAD flow scripts in `$FLOW_HOME`, Tcl 8.6 with tcllib, gnuplot, the
+sky130A PDK under `$PDK_ROOT`, and `signoff`. `signoff` is the project's
 sign-off tool. Its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list
 `signoff/pending`, which CI prints.
@@ -129,9 +147,12 @@ The table below lists where things are.
 |---|---|
 | spice/ | one block a file, hand-written SPICE, and the top level |
 | layout/ | the pump core's Magic script and the KLayout plot script |
-| rtl/, tb/ | the sequencer and its reset test |
-| benches/ | sign-off benches (top, trip, idle, pump_ramp) and design benches |
-| scripts/ | Tcl: synthesis, netlist writer, measurements, test driver |
+| rtl/ | the sequencer |
+| model/ | the real-number model of the macro |
+| tb/ | the sequencer's reset test and self-checking bench, the model's top and burst benches |
+| flow/ | the OpenROAD flow's configuration, constraints and driver |
+| benches/ | sign-off benches (top, trip, idle, pump_ramp, model fit) and design benches |
+| scripts/ | Tcl: synthesis, netlist writer, measurements, fit, bursts, plots, datasheet, test driver |
 | tests/ | tcltest tests, their cases, planted faults |
 | signoff/ | locked limits copy, configuration, pending list |
-| doc/ | design review table, design notes and the layout plot |
+| doc/ | datasheet and its plots, design review table, design notes, layout plot |
