@@ -689,3 +689,25 @@ run whose ready rises inside its window, and the load sweep steps from 30u
 (66.4 uA, ready at 5.2 us) to 50u, which the pump can't bring to the trip
 level: 93.5 uA sunk, 8.576 V at the end of 20 us and ready never rose (the
 same command with iload=50u). The plot marks that point as not regulating.
+
+11.2 The 5 uA sink takes 13 uA at 9 V
+-------------------------------------
+
+The load of the benches is the architecture's 5 V NMOS mirror set to 5 uA
+(`benches/load.inc`). The regulation bench at iload=5u reads 13.1 uA through
+it at 8.944 V, tt (`make datasheet` at commit 98fef29). A scratch DC sweep of
+the mirror alone at tt (not committed) splits the output device's current at
+9 V into 5.17 uA from its source and 7.49 uA into its body: impact
+ionisation at 9 V of drain-source voltage. A cascode on the output device
+only moves the effect to the cascode (8.6 uA at 9 V in the same sweep). The
+macro's rows are therefore judged with a load harder than the
+specification's 5 uA, which is conservative for level, wake-up, ripple and
+power, and eases discharge, whose figure (0.75 us at most) is far inside its
+5 us limit.
+
+The model still carries the sink as a constant 5 uA, so its power reads low
+in the datasheet run (0.282 mW at tt against 0.497 mW on the transistors).
+Its ripple reads low too (70.3 against 76.8 mV at tt, 55.7 against 77.6 mV
+at ss_cold), in part for the same reason; the rest was not traced.
+Not fixed yet: the fit would need the sink's current against vout from a
+block run, and the model the same table in place of its constant.

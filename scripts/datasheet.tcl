@@ -150,6 +150,7 @@ proc sheet::limit {spec} {
     if {[dict exists $spec min]} { lappend parts "at least [dict get $spec min]" }
     if {[dict exists $spec max]} { lappend parts "at most [dict get $spec max]" }
     if {![llength $parts]} { return "printed" }
+    if {[dict exists $spec stretch]} { lappend parts "stretch, gates nothing" }
     return [join $parts ", "]
 }
 
@@ -164,7 +165,6 @@ proc sheet::rows_table {limits signoff_values schematic_values models} {
         set figure [dict get $spec figure]
         set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
         set label [dict get $spec about]
-        if {[dict exists $spec stretch]} { append label " (stretch)" }
         set found 0
         foreach entry $signoff_values {
             lassign $entry row where value unit_printed netlist
@@ -189,42 +189,76 @@ proc sheet::rows_table {limits signoff_values schematic_values models} {
     return $rows
 }
 
+# the [[fault]] entries of a configuration, each as a dict of patch, fails and
+# build; an empty dict is an empty string in Tcl, so a flag marks the entry
+proc sheet::fault_entries {config} {
+    set entries {}
+    set inside 0
+    foreach line [split [sheet::read $config] \n] {
+        if {[string trim $line] eq "\[\[fault\]\]"} {
+            if {$inside} { lappend entries $entry }
+            set entry [dict create]
+            set inside 1
+        } elseif {$inside && [regexp {^\s*(patch|fails|build)\s*=\s*"(.*)"} $line -> key value]} {
+            dict set entry $key $value
+        } elseif {$inside && [regexp {^\s*\[} $line]} {
+            lappend entries $entry
+            set inside 0
+        }
+    }
+    if {$inside} { lappend entries $entry }
+    foreach entry $entries {
+        foreach key {patch fails} {
+            if {![dict exists $entry $key]} { sheet::error "$config: a \[\[fault\]\] has no $key" }
+        }
+    }
+    return $entries
+}
+
+# a patch's description: its first lines, up to the first blank one, after
+# "Deliberate test bug:"
+proc sheet::description {patch} {
+    set lines {}
+    foreach line [split [sheet::read $patch] \n] {
+        if {[string trim $line] eq ""} { break }
+        lappend lines [string trim $line]
+    }
+    set text [join $lines " "]
+    if {![regexp {^Deliberate test bug:[ ]*(\S.*)$} $text -> words]} {
+        sheet::error "$patch does not start with its description"
+    }
+    return $words
+}
+
+# one row a planted fault: its patch, its description, the row that must
+# catch it and what the sign-off report says of it
+proc sheet::fault_rows {config report_path} {
+    set name [file rootname [file tail $config]]
+    set report [json::json2dict [sheet::read $report_path]]
+    if {![dict exists $report checks faults items]} { sheet::error "$report_path has no faults section" }
+    set items [dict get $report checks faults items]
+    set rows {}
+    foreach entry [sheet::fault_entries $config] {
+        set patch [dict get $entry patch]
+        set fault [file rootname [file tail $patch]]
+        set words [sheet::description $patch]
+        set result "not run"
+        foreach item $items {
+            if {[dict get $item name] eq $fault} { set result "[dict get $item status]: [dict get $item text]" }
+        }
+        lappend rows [list "``$patch``" $words "$name, [dict get $entry fails]" $result]
+    }
+    return $rows
+}
+
 proc sheet::faults_table {configs} {
     variable signoff
     set rows {}
     foreach config $configs {
         set name [file rootname [file tail $config]]
-        set report [json::json2dict [sheet::read [file join $signoff $name report.json]]]
-        set items [dict get $report checks faults items]
-        set entries {}
-        set entry ""
-        foreach line [split [sheet::read $config] \n] {
-            if {[string trim $line] eq "\[\[fault\]\]"} {
-                if {$entry ne ""} { lappend entries $entry }
-                set entry [dict create]
-            } elseif {$entry ne "" && [regexp {^\s*(patch|fails|build)\s*=\s*"(.*)"} $line -> key value]} {
-                dict set entry $key $value
-            } elseif {[regexp {^\s*\[} $line] && $entry ne ""} {
-                lappend entries $entry
-                set entry ""
-            }
-        }
-        if {$entry ne ""} { lappend entries $entry }
-        foreach entry $entries {
-            set patch [dict get $entry patch]
-            set fault [file rootname [file tail $patch]]
-            # the patch's description, up to its first blank line
-            if {![regexp {^Deliberate test bug:\s*(.*?)\n\s*\n} [sheet::read $patch] -> words]} {
-                sheet::error "$patch does not start with its description"
-            }
-            set words [string map {\n " "} $words]
-            set result "not run"
-            foreach item $items {
-                if {[dict get $item name] eq $fault} { set result "[dict get $item status]: [dict get $item text]" }
-            }
-            lappend rows [list "``$patch``" $words "$name, [dict get $entry fails]" $result]
-        }
+        lappend rows {*}[sheet::fault_rows $config [file join $signoff $name report.json]]
     }
+    if {![llength $rows]} { sheet::error "no \[\[fault\]\] in [join $configs {, }]" }
     return $rows
 }
 

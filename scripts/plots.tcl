@@ -330,21 +330,27 @@ proc plots::job_curve {options png pattern key title xlabel} {
     if {$key eq "iload_ua"} {
         set condition "$corner, [plots::common $points vdd] V, $temp C"
     } else {
-        set currents [lmap point $points {dict get $point iload_ua}]
-        set condition [format "%s, %s C, load %.1f to %.1f uA" $corner $temp \
-            [tcl::mathfunc::min {*}$currents] [tcl::mathfunc::max {*}$currents]]
+        set currents [lmap point $points {format %.1f [dict get $point iload_ua]}]
+        set least [tcl::mathfunc::min {*}$currents]
+        set most  [tcl::mathfunc::max {*}$currents]
+        set load [expr {$least == $most ? "$least uA" : "$least to $most uA"}]
+        set condition "$corner, $temp C, load $load"
     }
     set path [file join $data_folder "[file rootname [file tail $png]].dat"]
 
-    set lines [list "[plots::quote $path] using 1:2 with lines lt 1 notitle"]
+    # the line joins the regulating points only
+    set lines [list "[plots::quote $path] using 1:(\$5 > 0 ? \$2 : NaN) with lines lt 1 notitle"]
     if {$regulating} {
         lappend lines "'' using 1:(\$5 > 0 ? \$2 : NaN):3:4 with yerrorbars lt 1 pt 7 title 'mean, min and max, regulating'"
     }
     if {$regulating < [llength $rows]} {
         lappend lines "'' using 1:(\$5 > 0 ? NaN : \$2):3:4 with yerrorbars lt 7 pt 6 title 'mean, min and max, ready never rose'"
     }
-    set script [plots::header $png $title "[dict get $options label], $condition, [dict get $curve netlist]"]
+    set script [plots::header $png $title "[dict get $options label]\n$condition, [dict get $curve netlist]"]
     append script "set xlabel [plots::quote $xlabel]\nset ylabel 'vout, last 3 us of the run (V)'\nset offsets graph 0.03, graph 0.03, graph 0.05, graph 0.05\n"
+    # a point that never regulates sits low at the right, under the default
+    # key, and the error bars reach the top right
+    if {$key eq "iload_ua"} { append script "set key right center\n" }
     append script [plots::plot $lines]
     return [dict create png $png data [list $path [plots::table $rows]] script $script]
 }

@@ -57,4 +57,21 @@ test rows-columns "each corner's model, schematic and sign-off figures side by s
         [sheet::values [case_file schematic_values.csv]] $models
 } -result {{wake-up {at most 10} us ss_cold {} 4.000 4.123} {wake-up {at most 10} us tt 3.550 3.300 3.450} {power {at most 1.0} mW {} {} {} {not measured}} {{logic bench failures} {at most 0} {} {no corner} {} {} 0}}
 
+# ---- planted faults ----
+test faults-rows "each fault of a configuration with its description and the report's word; one the report lacks is not run" -body {
+    sheet::fault_rows [case_file faults.toml] [case_file report_faults.json]
+} -result {{``tests/cases/datasheet/fault_caught.patch`` {the ready flop has lost its reset, so it powers up unknown.} {faults, spec:logic_reset} {pass: caught by spec:logic_reset: 1 (at most 0) at tt}} {``tests/cases/datasheet/fault_not_run.patch`` {a second case that the report does not list.} {faults, spec:wake} {not run}}}
+
+test faults-no-description "a patch that does not start with its description fails" -body {
+    sheet::fault_rows [case_file faults_bad.toml] [case_file report_faults.json]
+} -returnCodes error -match glob -result {*fault_no_description.patch does not start with its description*}
+
+test faults-no-section "a report without a faults section fails" -body {
+    sheet::fault_rows [case_file faults.toml] [case_file report_same.json]
+} -returnCodes error -match glob -result {*has no faults section*}
+
+test limit-stretch "a stretch row's limit says that it gates nothing; a row without a bound is printed" -body {
+    list [sheet::limit {max 5 stretch true}] [sheet::limit {stretch true}] [sheet::limit {min 8.64 max 9.36}]
+} -result {{at most 5, stretch, gates nothing} printed {at least 8.64, at most 9.36}}
+
 cleanupTests
