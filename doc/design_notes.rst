@@ -582,6 +582,17 @@ drawn devices (`signoff sim -j 1 signoff/pump_core.toml pump_ramp --corner C
 --schematic`, commit b8c8afb): 4 to 8% slower from the capacitance that
 extraction adds, inside the 6.2 us budget at every corner.
 
+The datasheet's schematic column (`make datasheet` at commit e45b669) runs
+every block as its schematic, the core's with drawn devices only, so it
+lacks the core's wire, bottom-plate and well capacitance that the first
+circuit estimated by hand. Against the sign-off column on the extracted core
+it wakes 2 to 8% early (3.300, 5.001, 2.300 against 3.451, 5.451, 2.350 us)
+and its ripple reads 93.8, 101.6 and 125.9 mV against 76.8, 77.6 and 113.5
+mV, 11 to 31% more; the ripple's shift was not traced to one node. The rows
+are judged on the extracted core. A schematic view of the core with its
+estimated parasitics, apart from the netlist that LVS compares, is not built
+yet.
+
 9. Real-number model
 ====================
 
@@ -623,8 +634,9 @@ tree that became commit fc3d70f.
    against 8.944 V and 76.5 mV.
 
 The model leaves out the sequencer's own supply current and the pump
-driver's switching current while the pump is idle, so its power (0.28 mW at
-tt) is below the transistors' (0.49 mW). Power is not one of its rows.
+driver's switching current while the pump is idle, and carries the sink as
+5 uA where the benches' mirror takes 13 uA at 9 V (11.2), so its power (0.28
+mW at tt) is below the transistors' (0.49 mW). Power is not one of its rows.
 
 9.3 Low-output line at ff_hot
 -----------------------------
@@ -705,8 +717,11 @@ specification's 5 uA, which is conservative for level, wake-up, ripple and
 power, and eases discharge, whose figure (0.75 us at most) is far inside its
 5 us limit.
 
-The model still carries the sink as a constant 5 uA, so its power reads low
-in the datasheet run (0.282 mW at tt against 0.497 mW on the transistors).
+The model still carries the sink as a constant 5 uA. Its power at tt reads
+0.282 mW against 0.497 mW on the transistors in the datasheet run. The sink's
+extra 8.1 uA at 9 V, times the fitted 6.55 of VDD current per pump output
+current at 3.3 V, comes to 0.175 mW of that 0.215 mW gap (a hand calculation
+from the fitted parameters); the rest is the idle currents that 9.2 names.
 Its ripple reads low too (70.3 against 76.8 mV at tt, 55.7 against 77.6 mV
 at ss_cold), in part for the same reason; the rest was not traced.
 Not fixed yet: the fit would need the sink's current against vout from a

@@ -308,7 +308,7 @@ proc sheet::main {template out label} {
         dict set models $corner [sheet::figures [sheet::one [file join $runs fit $corner spec model * command.log]]]
     }
     set report [sheet::check_inputs [file join $signoff demand_boost report.json]]
-    sheet::check_inputs [file join $signoff pump_core report.json]
+    set core_report [sheet::check_inputs [file join $signoff pump_core report.json]]
     set core_values [sheet::values [file join $signoff pump_core spec values.csv]]
 
     set rows [sheet::rows_table signoff/demand_boost.limits.toml $signoff_values $schematic_values $models]
@@ -324,7 +324,7 @@ proc sheet::main {template out label} {
 
     set blocks [dict create \
         @LABEL@     $label \
-        @VERDICT@   "SIGNOFF [dict get $report verdict]" \
+        @VERDICT@   "SIGNOFF [dict get $report verdict] for demand_boost and SIGNOFF [dict get $core_report verdict] for pump_core" \
         @ROWS@      [sheet::table "" {Row Limit Unit Corner Model "Schematic, all blocks" "Sign-off, core extracted"} $rows] \
         @CORE@      [sheet::table "" {Row Corner Value Unit Netlist} $core_rows] \
         @GOALS@     [sheet::table "" {Goal Status Result} $goals] \
