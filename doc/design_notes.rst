@@ -582,7 +582,7 @@ drawn devices (`signoff sim -j 1 signoff/pump_core.toml pump_ramp --corner C
 --schematic`, commit b8c8afb): 4 to 8% slower from the capacitance that
 extraction adds, inside the 6.2 us budget at every corner.
 
-The datasheet's schematic column (`make datasheet` at commit e45b669) runs
+The datasheet's schematic column (`make datasheet` at commit 2152095) runs
 every block as its schematic, the core's with drawn devices only, so it
 lacks the core's wire, bottom-plate and well capacitance that the first
 circuit estimated by hand. Against the sign-off column on the extracted core
@@ -707,7 +707,7 @@ same command with iload=50u). The plot marks that point as not regulating.
 
 The load of the benches is the architecture's 5 V NMOS mirror set to 5 uA
 (`benches/load.inc`). The regulation bench at iload=5u reads 13.1 uA through
-it at 8.944 V, tt (`make datasheet` at commit 98fef29). A scratch DC sweep of
+it at 8.944 V, tt (`make datasheet` at commit 2152095). A scratch DC sweep of
 the mirror alone at tt (not committed) splits the output device's current at
 9 V into 5.17 uA from its source and 7.49 uA into its body: impact
 ionisation at 9 V of drain-source voltage. A cascode on the output device

@@ -47,7 +47,8 @@ The table below holds every finding.
        window. The sequencer bench (tb/sequencer_tb.sv, row logic_bench)
        checks at every step that the gated flop clock and pump_clk do not
        rise while en is low, on the RTL and on the synthesised netlist:
-       0 failures in the sign-off run of the working tree after fc3d70f.
+       0 failures in the sign-off run of make datasheet on a clean clone
+       of commit 2152095.
    * - R3
      - A p-well tied to the conducting source forward-biases in the blocking
        half-cycle and hands the stage's charge back.
@@ -117,11 +118,12 @@ The table below holds every finding.
      - Blocks model_wake_error_pct
      - The model carries the pump's internal charge, fitted from a
        pump-through-driver transient.
-     - Run. make fit CORNER=tt (extracted core): model wake-up 3.55 us
-       against 3.45 us on the transistors, error 2.9% against 10%, in the
-       sign-off run of the working tree after fc3d70f. Three attempts are
-       in design notes 9.2, a second pump line for the start-up clamps
-       among them.
+     - Run. Row model_wake, the bench that make fit CORNER=tt runs, fitted
+       on the extracted core: model wake-up 3.55 us against 3.45 us on the
+       transistors, error 2.9% against 10%, in the sign-off run of make
+       datasheet on a clean clone of commit 2152095. Three attempts are in
+       design notes 9.2, a second pump line for the start-up clamps among
+       them.
    * - R10
      - The top bench may take 4 to 8 minutes a corner.
      - Margin

@@ -1,0 +1,808 @@
+.. Written by scripts/datasheet.tcl from scripts/datasheet.rst.in (make datasheet).
+.. Edit the template or the generator, never this file.
+
+==========================================
+demand-boost 9 V program-voltage pump
+==========================================
+
+1. Description
+==============
+
+demand-boost supplies the 9 V program voltage of a floating-gate trim store on
+SKY130. A four-stage, two-branch charge pump runs from VDD on a 20 MHz
+two-phase clock, with each pass gate lifted above its stage input by an
+auxiliary PMOS fed from the next node ("Analysis and Design of CMOS Charge
+Pump for EEPROM", Yin et al., section "Improved charge pump circuits"). A
+res_high_po divider and a comparator with hysteresis stop the pump while the
+output is above its trip level. A sequencer on the 1.8 V logic supply starts
+the pump when ``en`` rises, raises ``ready`` at the first trip after 8 cycles
+of blanking, and on disable stops the clock, turns off the pump's input
+header and discharges the output through 10 kOhm and a stacked switch.
+
+The pump core is drawn (``layout/pump_core.tcl``) and its extracted netlist
+is what the sign-off benches simulate. The clock driver, comparator, divider
+and the sequencer's cells are schematics.
+
+Figures in this datasheet come from: make datasheet at commit 2152095, 2026-12-25. The sign-off verdicts of that
+run are SIGNOFF PASS for demand_boost and SIGNOFF OPEN for pump_core, and ``signoff/pending`` lists what is still open.
+
+2. Ports
+========
+
+The macro has the following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - pump, clock buffers, comparator, level shifters
+   * - vddl
+     - supply
+     - 1.62 to 1.98 V
+     - sequencer, non-overlap generator
+   * - vss
+     - supply
+     - 0 V
+     - ground and substrate
+   * - clk
+     - input
+     - vddl
+     - 20 MHz clock, free-running
+   * - en
+     - input
+     - vddl
+     - enable, asynchronous
+   * - vref
+     - input
+     - 1.2 V
+     - reference, gates only
+   * - vout
+     - output
+     - 0 to 9.36 V
+     - program voltage
+   * - ready
+     - output
+     - vddl
+     - high once the output has first reached its level, until en falls
+
+3. Operating conditions
+=======================
+
+The figures hold under the following conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - VDD
+     - 3.0 to 3.6 V
+   * - vddl
+     - 1.62 to 1.98 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - Clock
+     - 20 MHz
+   * - Reference
+     - 1.2 V through up to 10 kOhm
+   * - Load
+     - 50 pF and a 5 V NMOS mirror set to 5 uA. At 9 V on its drain the
+       mirror sinks about 13 uA at tt, its channel's 5 uA and the rest
+       into the substrate by impact ionisation (design notes 11.2), so the
+       benches load the output harder than 5 uA
+   * - en at power-up
+     - low for at least 3 clk cycles after both supplies are up, held by the
+       system's power-on reset, because the sequencer's flops power up at random
+   * - Longest continuous enable
+     - 1 s at 125 C, because each series-MIM midpoint drifts down by its tap's
+       leakage and the stage-4 top MIM would pass its 5 V rating after about
+       1.07 s at ss (design notes 2.8)
+
+4. Electrical characteristics
+=============================
+
+Every row of the specification is listed at each corner where it is judged,
+in three columns:
+
+- The model column is the real-number model in Icarus, fitted at that corner
+  (section 6), on the rows of the top bench and the model's own wake-up row.
+- The schematic column is ngspice on the top and idle benches with every
+  block as its schematic. The pump core's schematic holds only its drawn
+  devices, the netlist that LVS compares, so this column lacks the wire,
+  MIM bottom-plate and well capacitance that the core's extraction carries
+  (design notes 8).
+- The sign-off column is the sign-off run. Its ngspice benches simulate the
+  pump core as Magic extracts it wherever a bench holds the core (top, idle,
+  model fit) and every other block as its schematic. Rows of the logic bench
+  and the flow run at no transistor corner.
+
+An empty cell was not simulated for that view. tt is 3.3 V and 27 C, ss_cold is 3.0 V and -40 C
+with high resistors and low capacitors, ff_hot is 3.6 V and 125 C with low
+resistors and high capacitors.
+
+.. list-table:: 
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - Corner
+     - Model
+     - Schematic, all blocks
+     - Sign-off, core extracted
+   * - Regulated level, mean over 5 us of regulation, typical
+     - at least 8.64, at most 9.36
+     - V
+     - tt
+     - 8.949
+     - 8.937
+     - 8.944
+   * - Regulated level, mean over 5 us of regulation, every corner
+     - at least 8.64, at most 9.36
+     - V
+     - tt
+     - 8.949
+     - 8.937
+     - 8.944
+   * - Regulated level, mean over 5 us of regulation, every corner
+     - at least 8.64, at most 9.36
+     - V
+     - ss_cold
+     - 8.961
+     - 8.949
+     - 8.955
+   * - Regulated level, mean over 5 us of regulation, every corner
+     - at least 8.64, at most 9.36
+     - V
+     - ff_hot
+     - 8.957
+     - 8.962
+     - 8.954
+   * - Lowest output while regulating
+     - at least 8.64
+     - V
+     - tt
+     - 8.914
+     - 8.890
+     - 8.905
+   * - Lowest output while regulating
+     - at least 8.64
+     - V
+     - ss_cold
+     - 8.933
+     - 8.896
+     - 8.916
+   * - Lowest output while regulating
+     - at least 8.64
+     - V
+     - ff_hot
+     - 8.914
+     - 8.904
+     - 8.897
+   * - Highest output while regulating
+     - at most 9.36
+     - V
+     - tt
+     - 8.985
+     - 8.983
+     - 8.981
+   * - Highest output while regulating
+     - at most 9.36
+     - V
+     - ss_cold
+     - 8.989
+     - 8.997
+     - 8.994
+   * - Highest output while regulating
+     - at most 9.36
+     - V
+     - ff_hot
+     - 9.000
+     - 9.030
+     - 9.010
+   * - Comparator trip level referred to the output, mean +- 3 sigma of mismatch
+     - at least 8.64, at most 9.36
+     - V
+     - tt, 3sigma of 30 samples
+     - 
+     - 
+     - 8.873
+   * - Comparator trip level referred to the output, mean +- 3 sigma of mismatch
+     - at least 8.64, at most 9.36
+     - V
+     - tt, 3sigma of 30 samples
+     - 
+     - 
+     - 9.030
+   * - Sigma of the output-referred trip level (comparator offset and divider mismatch); widens vout_low and vout_high in the goals
+     - printed
+     - V
+     - tt, sigma of 30 samples
+     - 
+     - 
+     - 0.02607
+   * - Enable to within 2% of the settled level with ready high
+     - at most 10
+     - us
+     - tt
+     - 3.550
+     - 3.300
+     - 3.451
+   * - Enable to within 2% of the settled level with ready high
+     - at most 10
+     - us
+     - ss_cold
+     - 5.651
+     - 5.001
+     - 5.451
+   * - Enable to within 2% of the settled level with ready high
+     - at most 10
+     - us
+     - ff_hot
+     - 2.450
+     - 2.300
+     - 2.350
+   * - Wake-up at typical, stretch
+     - at most 5, stretch, gates nothing
+     - us
+     - tt
+     - 3.550
+     - 3.300
+     - 3.451
+   * - Output ripple peak-to-peak while regulating
+     - at most 200
+     - mV
+     - tt
+     - 70.31
+     - 93.84
+     - 76.83
+   * - Output ripple peak-to-peak while regulating
+     - at most 200
+     - mV
+     - ss_cold
+     - 55.66
+     - 101.6
+     - 77.61
+   * - Output ripple peak-to-peak while regulating
+     - at most 200
+     - mV
+     - ff_hot
+     - 85.72
+     - 125.9
+     - 113.5
+   * - Output ripple peak-to-peak while regulating, stretch
+     - at most 100, stretch, gates nothing
+     - mV
+     - tt
+     - 70.31
+     - 93.84
+     - 76.83
+   * - Output ripple peak-to-peak while regulating, stretch
+     - at most 100, stretch, gates nothing
+     - mV
+     - ss_cold
+     - 55.66
+     - 101.6
+     - 77.61
+   * - Output ripple peak-to-peak while regulating, stretch
+     - at most 100, stretch, gates nothing
+     - mV
+     - ff_hot
+     - 85.72
+     - 125.9
+     - 113.5
+   * - Power from both supplies, averaged over 5 us of regulation
+     - at most 1.0
+     - mW
+     - tt
+     - 0.2824
+     - 0.4755
+     - 0.4966
+   * - Current from both supplies while disabled, after a run and its discharge
+     - at most 2.0
+     - uA
+     - ff_hot
+     - 
+     - 0.4936
+     - 0.4954
+   * - Disable to output below 3.6 V
+     - at most 5
+     - us
+     - tt
+     - 0.6657
+     - 0.6905
+     - 0.6946
+   * - Disable to output below 3.6 V
+     - at most 5
+     - us
+     - ss_cold
+     - 0.7173
+     - 0.7451
+     - 0.7483
+   * - Disable to output below 3.6 V
+     - at most 5
+     - us
+     - ff_hot
+     - 0.6596
+     - 0.7015
+     - 0.6971
+   * - Worst device voltage as a share of its rating (printed, not binding)
+     - at most 100, stretch, gates nothing
+     - %
+     - tt
+     - 
+     - 93.34
+     - 93.32
+   * - Worst device voltage as a share of its rating (printed, not binding)
+     - at most 100, stretch, gates nothing
+     - %
+     - ss_cold
+     - 
+     - 94.16
+     - 94.06
+   * - Worst device voltage as a share of its rating (printed, not binding)
+     - at most 100, stretch, gates nothing
+     - %
+     - ff_hot
+     - 
+     - 92.14
+     - 92.12
+   * - Model wake-up at typical
+     - at most 10
+     - us
+     - tt
+     - 3.550
+     - 
+     - 3.550
+   * - Failed checks in the sequencer's self-checking bench around the model
+     - at most 0
+     - 
+     - no corner
+     - 
+     - 
+     - 0
+   * - Unknown output bits after reset, in Icarus
+     - at most 0
+     - 
+     - no corner
+     - 
+     - 
+     - 0
+   * - Routing and design-rule violations after the stock flow
+     - at most 0
+     - 
+     - no corner
+     - 
+     - 
+     - 0
+   * - Worst setup slack at the slow and fast corners, 5% derate
+     - at least 0
+     - ns
+     - no corner
+     - 
+     - 
+     - 3.227
+   * - Worst hold slack at the slow and fast corners, 5% derate
+     - at least 0
+     - ns
+     - no corner
+     - 
+     - 
+     - 0.1545
+
+The goals of the sign-off run, which combine rows, are the following.
+
+.. list-table:: 
+   :header-rows: 1
+
+   * - Goal
+     - Status
+     - Result
+   * - vout_low_3sigma
+     - pass
+     - 8.8184 (at least 8.64)
+   * - vout_high_3sigma
+     - pass
+     - 9.0884 (at most 9.36)
+   * - model_wake_error_pct
+     - pass
+     - 2.8978 (at most 10)
+
+The pump core has a configuration of its own, with one row.
+
+.. list-table:: 
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Value
+     - Unit
+     - Netlist
+   * - ramp
+     - tt
+     - 3.106
+     - us
+     - schematic
+   * - ramp
+     - ss_cold
+     - 4.933
+     - us
+     - schematic
+   * - ramp
+     - ff_hot
+     - 2.057
+     - us
+     - schematic
+
+5. Crossings
+============
+
+Each block's shortest bench also ran at thirteen crossing corners. The table
+is that of design notes 7.1, with the runs it names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - shifter: delay rise, fall (ns); VDD leakage (nA)
+     - driver: gap (ns); shortest phase pulse, stops included (ns)
+     - cmp_delay: offset, hysteresis (mV); delay at 10 mV (ns)
+     - trip: 30 samples (V)
+     - pump: vout at 20 kOhm (V); wake (us); pass junction (V)
+     - idle: off current (uA)
+     - top: level, lowest, highest (V); wake (us); ripple (mV); discharge (us)
+   * - ss_3v0_hot
+     - 1.03, 0.51; 0.38
+     - 3.80; 6.96
+     - 2.92, 2.44; 21.1
+     - 8.918 to 9.016
+     - 8.470; 4.18; 0.78
+     - 0.140
+     - 8.969, 8.923, 9.017; 4.30; 94.3; 1.02
+   * - ss_3v0_cold_rlow_chigh
+     - 0.89, 0.62; 0.01
+     - 3.29; 8.31
+     - 3.08, 2.73; 14.3
+     - 8.919 to 9.019
+     - 8.631; 4.21; 1.06
+     - 0.118
+     - 8.962, 8.907, 9.009; 4.35; 102.5; 0.70
+   * - ff_3v0_hot
+     - 0.81, 0.42; 1.71
+     - 2.75; 8.16
+     - -0.08, 2.64; 24.2
+     - 8.886 to 8.998
+     - 8.536; 3.96; 0.79
+     - 0.279
+     - 8.947, 8.886, 9.003; 4.05; 117.0; 0.89
+   * - ff_3v6_hot_rhigh_clow
+     - 0.60, 0.32; 2.04
+     - 2.05; 9.15
+     - -1.28, 1.98; 19.0
+     - 8.880 to 8.987
+     - 9.053; 2.70; 0.86
+     - 0.495
+     - 8.934, 8.882, 8.988; 2.85; 105.9; 0.78
+   * - ff_3v6_cold
+     - 0.51, 0.37; 0.01
+     - 1.61; 10.09
+     - -1.56, 2.79; 12.5
+     - 8.878 to 8.985
+     - 9.230; 2.70; 1.13
+     - 0.254
+     - 8.931, 8.877, 8.988; 2.90; 110.7; 0.57
+   * - sf_3v6_1v62_cold
+     - 0.68, 0.62; 0.01
+     - 2.00; 9.91
+     - -6.68, 0.66; 10.1
+     - 8.851 to 8.951
+     - 9.248; 2.73; 1.12
+     - 0.133
+     - 8.902, 8.864, 8.939; 2.85; 74.9; 0.57
+   * - sf_3v6_1v62_hot
+     - 0.77, 0.51; 4.15
+     - 2.38; 8.81
+     - -2.36, 0.08; 14.6
+     - 8.881 to 8.977
+     - 9.266; 2.41; 0.85
+     - 0.210
+     - 8.936, 8.899, 8.971; 2.65; 71.0; 0.74
+   * - sf_3v0_1v98_cold
+     - 0.62, 0.42; 0.01
+     - 2.73; 8.92
+     - -0.60, 2.98; 14.0
+     - 8.887 to 8.992
+     - 8.527; 4.53; 1.05
+     - 0.187
+     - 8.934, 8.880, 8.984; 4.55; 103.2; 0.65
+   * - sf_3v0_1v98_hot
+     - 0.74, 0.36; 3.50
+     - 3.18; 7.76
+     - 0.24, 2.17; 20.0
+     - 8.893 to 8.997
+     - 8.535; 4.01; 0.78
+     - 0.345
+     - 8.944, 8.893, 8.995; 4.10; 102.7; 0.88
+   * - fs_3v6_1v62_cold
+     - 0.81, 0.59; 0.01
+     - 2.00; 9.69
+     - -1.36, 2.10; 11.0
+     - 8.885 to 8.985
+     - 9.207; 2.78; 1.12
+     - 0.114
+     - 8.940, 8.883, 8.997; 2.95; 114.3; 0.60
+   * - fs_3v6_1v62_hot
+     - 0.91, 0.48; 0.24
+     - 2.40; 8.51
+     - -0.04, 2.24; 17.0
+     - 8.893 to 8.994
+     - 9.242; 2.43; 0.85
+     - 0.227
+     - 8.954, 8.899, 9.008; 2.60; 109.0; 0.80
+   * - fs_3v0_1v98_cold
+     - 0.70, 0.37; 0.01
+     - 2.67; 8.85
+     - 0.80, 2.98; 15.5
+     - 8.894 to 9.004
+     - 8.482; 4.66; 1.04
+     - 0.188
+     - 8.948, 8.901, 8.997; 4.70; 95.8; 0.73
+   * - fs_3v0_1v98_hot
+     - 0.82, 0.31; 0.21
+     - 3.15; 7.50
+     - 0.92, 2.80; 23.0
+     - 8.897 to 9.004
+     - 8.502; 4.08; 0.79
+     - 0.308
+     - 8.950, 8.890, 9.007; 4.15; 116.8; 1.01
+
+Every row of the specification that these benches measure holds at every
+crossing: level 8.902 to 8.969 V, lowest output at least 8.864 V, highest at
+most 9.017 V, wake-up at most 4.70 us, ripple at most 117.0 mV, discharge at
+most 1.02 us, worst device voltage at most 94.6% of rating, power-down
+current at most 0.495 uA. The comparator's delay at 10 mV of overdrive
+exceeds the 20 ns budget of the architecture at the hot crossings with VDD
+3.0 V (21.1, 24.2, 23.0 and 20.0 ns); the ripple that it feeds stays within
+the limit there (94.3 to 117.0 mV), so the budget is left as it is (design
+notes 5.2). At sf, 3.6 V, vddl 1.62 V the comparator's hysteresis falls to
+0.66 mV (-40 C) and 0.08 mV (125 C), and its offset is -6.7 mV at -40 C; the
+trip, ripple and level rows hold there (ripple 74.9 and 71.0 mV). No block
+stopped working, so no crossing was added to the project's configuration.
+
+6. Model
+========
+
+The real-number model (``model/demand_boost_model.sv``) carries the pump as
+two source lines and its internal charge, the comparator as its trip levels
+and delays, and the divider and discharge path as their resistance and
+capacitance, around the sequencer's own RTL. ``make fit CORNER=...`` fits it
+from block runs of the pump through the clock driver, the divider and the
+comparator, then runs it through the top bench's sequence. Its parameters at
+each corner are the following.
+
+.. list-table:: 
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - open-circuit voltage
+     - V
+     - 16.01
+     - 17.39
+     - 16.25
+   * - output resistance
+     - kOhm
+     - 74.25
+     - 133.1
+     - 53.32
+   * - internal charge as a capacitance
+     - pF
+     - 8.711
+     - 8.672
+     - 8.970
+   * - open-circuit voltage of the low-output line
+     - V
+     - 7.635
+     - 7.533
+     - 12.97
+   * - output resistance of the low-output line
+     - kOhm
+     - 20.95
+     - 30.79
+     - 34.67
+   * - output through the header alone
+     - V
+     - 1.431
+     - 0.8398
+     - 2.199
+   * - resistance of that path
+     - kOhm
+     - 2.296
+     - 3.536
+     - 1.723
+   * - rising trip, referred to vout
+     - V
+     - 8.958
+     - 8.969
+     - 8.957
+   * - falling trip, referred to vout
+     - V
+     - 8.939
+     - 8.949
+     - 8.941
+   * - comparator delay, rising
+     - ns
+     - 18.24
+     - 20.76
+     - 20.47
+   * - comparator delay, falling
+     - ns
+     - 39.55
+     - 24.49
+     - 53.15
+   * - divider resistance
+     - MOhm
+     - 1.800
+     - 1.960
+     - 1.652
+   * - divider capacitance at vout
+     - pF
+     - 0.2817
+     - 0.2485
+     - 0.3157
+   * - discharge path
+     - kOhm
+     - 14.80
+     - 15.98
+     - 14.67
+   * - VDD current per pump output current
+     - 
+     - 6.554
+     - 6.756
+     - 6.271
+   * - VDD current, pump idle
+     - uA
+     - 7.195
+     - 5.002
+     - 11.86
+   * - vddl current, pump idle
+     - uA
+     - 0.1419
+     - 0.1171
+     - 0.2856
+   * - wake-up of the model's top run
+     - us
+     - 3.550
+     - 5.651
+     - 2.450
+
+The model carries the sink as a constant 5 uA, where the benches' mirror
+sinks about 13 uA at 9 V (section 3). Its internal charge is fitted on the
+transistors' wake-up with that sink, so it takes up the sink's extra current
+on the climb, but while regulating the model's output falls more slowly than
+the transistors' between bursts, and its power reads low against the
+sign-off column, its ripple too in part (design notes 11.2). The model is judged on its
+wake-up only (row ``model_wake`` and goal ``model_wake_error_pct``).
+
+``make bursts`` fits the model at tt and 125 C, takes the midpoint drift of
+the 125 C leakage bench, and runs 1,000 write bursts of 15 us enabled and
+5 us disabled. Its summary is the following.
+
+.. list-table:: 
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``command``
+     - make bursts (tclsh scripts/bursts.tcl build/bursts 1000)
+   * - ``corner``
+     - tt at 125 C, model fitted from the block runs at that corner
+   * - ``drift4_v_per_s``
+     - -0.3966
+   * - ``bursts``
+     - 1000
+   * - ``wake_us_min``
+     - 3.251
+   * - ``wake_us_max``
+     - 3.251
+   * - ``level_v_min``
+     - 8.956
+   * - ``level_v_max``
+     - 8.956
+   * - ``ripple_mv_min``
+     - 77.39
+   * - ``ripple_mv_max``
+     - 77.40
+   * - ``midpoint_v_min``
+     - 0.000005949
+   * - ``midpoint_v_max``
+     - 0.005949
+   * - ``mim_peak_v_min``
+     - 4.020
+   * - ``mim_peak_v_max``
+     - 4.026
+   * - ``tdis_us_min``
+     - 0.7933
+   * - ``tdis_us_max``
+     - 0.7933
+   * - ``midpoint_last_v``
+     - 0.005949
+
+The model has no noise or mismatch, so each burst repeats the last but for
+the series-MIM midpoint offset (review D3), which grows by the 125 C drift
+over each burst's enabled time. While en is low the model caps it at the
+0.5 V that the tap diode clamps. It never comes near that here, so the whole
+offset is carried from burst to burst.
+
+7. Planted faults
+=================
+
+Each fault is a patch that signoff applies to a copy of the project. The row
+named must fail on it.
+
+.. list-table:: 
+   :header-rows: 1
+
+   * - Patch
+     - Bug
+     - Row that must catch it
+     - Last run
+   * - ``tests/faults/ready_no_reset.patch``
+     - the ready flop has lost its asynchronous reset on en, so it powers up unknown. The sequencer reset test must catch it.
+     - demand_boost, spec:logic_reset
+     - pass: caught by spec:logic_reset: 1 (at most 0) at tt
+   * - ``tests/faults/phase_buffers_on_vddl.patch``
+     - the output PMOS of both phase buffers has its source on vddl in place of vdd, so both phases swing only to about vddl and the pump settles below its trip level. The model fitted from the blocks then never wakes, and the model_wake row must catch it.
+     - demand_boost, spec:model_wake
+     - pass: caught by spec:model_wake: 999 us (at most 10) at tt
+   * - ``tests/faults/phase_a_on_vddl.patch``
+     - the source of phase a's output PMOS is on vddl in place of vdd, so phase a swings only to about vddl, about half its swing, and the couplers on it pass about half their charge. The pump_core ramp row must catch it.
+     - pump_core, spec:ramp/schematic
+     - pass: caught by spec:ramp/schematic: 9.8995 us (at most 6.2) at ss_cold; 3 values from 3.3312 to 9.8995, 2 outside
+   * - ``tests/faults/header_drawn_narrow.patch``
+     - the input header's finger width is divided by the finger count once more, so it is drawn 2.5 um a finger, 10 um in all, where the schematic's header is 40 um (four fingers of 10 um). LVS must catch it.
+     - pump_core, lvs
+     - pass: caught by lvs:pump_core: Xheader is pfet_g5v0d10v5 W=40 L=0.5 in the schematic and W=10 L=0.5 in the layout
+
+8. Plots
+========
+
+Each plot's title names the run that made it. The load and VDD curves are
+this datasheet's runs of the design bench ``regulation`` at tt
+(``benches/design/regulation.sp``): the sink's mirror set to 1, 5, 10, 20, 30
+and 50 uA over 20 us, and VDD 3.0 to 3.6 V with the mirror at 5 uA over
+10 us. Each point is the mean, least and greatest output over the last 3 us
+of its run, against the sink current measured at the output.
+
+.. figure:: wake_corners.png
+
+   Wake-up at the three corners, sign-off run, pump core extracted.
+
+.. figure:: ripple.png
+
+   Regulation ripple at the corner with the largest ripple, sign-off run.
+
+.. figure:: load.png
+
+   Regulated output against load current at tt, design bench regulation.
+
+.. figure:: vdd.png
+
+   Regulated output against VDD at tt, design bench regulation.
+
+.. figure:: model_wake.png
+
+   The model against the transistors on one wake-up at tt.
+
+.. figure:: pump_core.png
+
+   The pump core as drawn (``make plot``).

@@ -27,43 +27,44 @@ loses no threshold.
 
 ## 1. Results
 
-The pump core is drawn (`layout/pump_core.tcl`). In the columns tt, ss_cold
-and ff_hot the top and idle benches simulate the core as Magic extracts it,
-with the other blocks (clock driver, comparator, divider, sequencer cells)
-still schematics because they are not drawn yet. Those figures come from the
-CI run of `.ci/run` on a clean clone of commit b8c8afb (2026-12-25, 7.6
-minutes on 8 cores). Figures marked * there come from
-`signoff sim -j 1 benches/design/design.toml BENCH --corner C` runs at the
-corners that the CI run does not simulate for that row: idle on commit
-b8c8afb, trip (30 samples) on commit 48a7a9f (design notes 7.2). The column
-"Schematic" repeats the first circuit's figures, all on schematics, from the
-CI run of commit 4a26ca1 and, where marked *, from `signoff sim` runs of
-2026-12-24; design notes 8 explains every shift of more than 10%. All
-figures are from ngspice. The limits are the specification's.
+The datasheet, `doc/datasheet.rst`, lists every row of the specification at
+every corner in three columns (model, all blocks as schematics, sign-off with
+the pump core extracted), the goals, the crossing table, the model's fitted
+parameters, 1,000 write bursts on the model, the planted faults with what
+caught them, and the plots. It and its plots were written by `make
+datasheet` on a clean clone of commit 2152095 (2026-12-25, 53 minutes on 8
+cores), which ran `signoff run` on both configurations: SIGNOFF PASS for
+demand_boost, SIGNOFF OPEN for pump_core. The table below repeats that run's
+sign-off column, in which the top and idle benches simulate the core as
+Magic extracts it and the other blocks (clock driver, comparator, divider,
+sequencer cells) as schematics, because they are not drawn. All figures are
+from ngspice but the model's, which is Icarus. The limits are the
+specification's.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Schematic: tt, ss_cold, ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| Regulated level, mean (V) | 8.64 to 9.36 | 8.944 | 8.955 | 8.954 | 8.946, 8.950, 8.958 | top |
-| Lowest output while regulating (V) | at least 8.64 | 8.905 | 8.916 | 8.897 | 8.907, 8.895, 8.900 | top |
-| Highest output while regulating (V) | at most 9.36 | 8.981 | 8.994 | 9.010 | 8.983, 8.995, 9.014 | top |
-| Lowest and highest output with 3 sigma of trip (V) | 8.64 to 9.36 | 8.818, 9.088 | | | 8.792, 9.117 (tt) | top, trip |
-| Wake-up to 2% with ready high (us) | at most 10 (stretch 5 at tt) | 3.45 | 5.45 | 2.35 | 3.45, 5.40, 2.35 | top |
-| Ripple peak-to-peak (mV) | at most 200 (stretch 100) | 76.4 | 78.2 | 113.5 | 76.8, 100.7, 113.9 | top |
-| Supply power while regulating (mW) | at most 1.0 at tt | 0.495 | 0.463 | 0.526 | 0.480, 0.450 *, 0.514 * | top |
-| Disable to output below 3.6 V (us) | at most 5 | 0.70 | 0.75 | 0.70 | 0.49, 0.51, 0.51 | top |
-| Discharge device peak current (mA) and its drain voltage (V), printed | | 0.451, 3.76 | 0.410, 3.91 | 0.455, 3.99 | | top |
-| Worst device voltage (% of rating, printed) | 100 | 93.3 | 94.1 | 92.1 | 93.2, 94.0, 92.0 | top |
-| Power-down current, both supplies (uA) | at most 2 at ff_hot | 0.149 * | 0.118 * | 0.493 | 0.146 *, 0.117 *, 0.488 | idle |
-| Unknown sequencer outputs after reset | 0 | 0 | | | 0 | logic (Icarus, RTL and netlist) |
-| Trip level, 3 sigma of 30 samples (V) | 8.64 to 9.36 | 8.873 to 9.030 | | | 8.857 to 9.063 (tt) | trip |
-| Trip level, sigma of 30 samples (mV) | widens the window | 26.1 | 27.0 * | 25.4 * | 34.3, 36.7 *, 32.5 * | trip |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Regulated level, mean (V) | 8.64 to 9.36 | 8.944 | 8.955 | 8.954 | top |
+| Lowest output while regulating (V) | at least 8.64 | 8.905 | 8.916 | 8.897 | top |
+| Highest output while regulating (V) | at most 9.36 | 8.981 | 8.994 | 9.010 | top |
+| Lowest and highest output with 3 sigma of trip (V) | 8.64 to 9.36 | 8.818, 9.088 | | | top, trip |
+| Wake-up to 2% with ready high (us) | at most 10 (stretch 5 at tt) | 3.451 | 5.451 | 2.350 | top |
+| Ripple peak-to-peak (mV) | at most 200 (stretch 100) | 76.8 | 77.6 | 113.5 | top |
+| Supply power while regulating (mW) | at most 1.0 at tt | 0.497 | | | top |
+| Disable to output below 3.6 V (us) | at most 5 | 0.695 | 0.748 | 0.697 | top |
+| Worst device voltage (% of rating, printed) | 100 | 93.3 | 94.1 | 92.1 | top |
+| Power-down current, both supplies (uA) | at most 2 at ff_hot | | | 0.495 | idle |
+| Trip level, 3 sigma of 30 samples (V) | 8.64 to 9.36 | 8.873 to 9.030 | | | trip |
+| Trip level, sigma of 30 samples (mV) | widens the window | 26.1 | | | trip |
+| Model wake-up (us), and its error against the top bench | at most 10; error at most 10% | 3.550, 2.9% | | | model (Icarus, fitted on the extracted core) |
+| Failed checks of the sequencer bench | 0 | 0 | | | logic (Icarus, RTL and netlist) |
+| Unknown sequencer outputs after reset | 0 | 0 | | | logic (Icarus, RTL and netlist) |
+| Flow: routing and DRC violations; setup, hold slack (ns) | 0; at least 0 | 0; 3.227, 0.1545 | | | flow (OpenROAD, ss and ff, 5% derate) |
 
-The trip bench holds the divider and the comparator only, schematics in both
-columns. Its sigma at tt fell from 34.3 to 26.1 mV between the two CI runs.
-The only change in those blocks is the discharge limit resistor of review D4
-inside the divider, which carries no current during a trip, so the change is
-taken to come from other mismatch draws; it was not traced further. With 30
-samples a sigma is itself uncertain by about 13%.
+The benches' 5 uA sink, the architecture's 5 V NMOS mirror, takes about
+13 uA at 9 V, 5 uA through its channel and the rest into the substrate by
+impact ionisation, so the rows are judged with a load harder than the
+specification's (design notes 11.2). The model carries the sink as 5 uA, so
+its power and ripple read low; it is judged on its wake-up only.
 
 The stretch ripple row is missed at ff_hot, as on the schematic. The worst
 ripple of the runs that move the trip to either clock phase (review D5) is 133.95 mV at ff_hot
