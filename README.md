@@ -74,7 +74,11 @@ with vref 3 mV low, inside the 200 mV limit (extracted core of commit
 driver, 6.2 us of the wake-up budget) is met with the extracted core and the
 driver's schematic. signoff judges a row as extracted only when every block
 in its bench is drawn, and the architecture draws only the core, so the row
-stands in `signoff/pending` with that figure; it is the only row there.
+stands in `signoff/pending` with that figure; it is the only row there. The
+datasheet's pump_core table gives that row's netlist as signoff files it,
+"schematic", although the core in its bench is the extracted one (3.106,
+4.933 and 2.057 us at tt, ss_cold and ff_hot in the datasheet's run, against
+2.957, 4.556 and 1.982 us on the core's schematic in design notes 8).
 The four planted faults are caught: a sequencer flop without its reset (reset
 test), phase a's output PMOS on vddl (ramp row), the input header drawn a
 quarter wide (LVS) and the pump's phase buffers put on vddl (the model's
