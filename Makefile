@@ -75,16 +75,14 @@ fit: $(CORE_GDS)
 bursts: $(CORE_GDS)
 	tclsh scripts/bursts.tcl build/bursts
 
-build/bursts/summary.txt: | $(CORE_GDS)
-	tclsh scripts/bursts.tcl build/bursts
-
 # ---- sequencer: stock OpenROAD flow on sky130hd ----
 flow:
 	tclsh flow/flow.tcl
 
 # ---- datasheet: the last sign-off run beside the design runs ----
 # The sign-off reports are those of the last signoff run (make test runs it);
-# with none, they are made here. Everything under build/datasheet is run anew.
+# with none, they are made here, and the datasheet refuses reports run on
+# other sources. The bursts and everything under build/datasheet are run anew.
 SHEET         := build/datasheet
 SHEET_CORNERS := tt ss_cold ff_hot
 SHEET_FITS    := $(foreach corner,$(SHEET_CORNERS),$(SHEET)/fit/$(corner)/spec/values.csv)
@@ -111,8 +109,9 @@ $(SHEET)/curves/done: | $(LOGIC) $(CORE_GDS)
 
 # make -j 3 below may run a fit, the schematic runs and a sweep at once:
 # 1 + 3 + 4 ngspice threads, the machine's 8 cores.
-datasheet: $(SIGNOFF_LAST) build/bursts/summary.txt doc/pump_core.png
-	rm -rf $(SHEET)
+datasheet: $(SIGNOFF_LAST) doc/pump_core.png
+	rm -rf $(SHEET) build/bursts
+	tclsh scripts/bursts.tcl build/bursts
 	$(MAKE) -j 3 $(SHEET_FITS) $(SHEET)/schematic/spec/values.csv $(SHEET)/curves/done
 	tclsh scripts/plots.tcl doc --label "$(SHEET_LABEL)" \
 	    --top-runs build/signoff/demand_boost/spec/top --curves $(SHEET)/curves \
