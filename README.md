@@ -121,8 +121,9 @@ OpenROAD flow (ORFS in `$FLOW_HOME`, sky130hd) on the sequencer and prints
 
 `make datasheet` writes `doc/datasheet.rst` and its plots in `doc/` from the
 last sign-off run (`build/signoff`, made by `make test`; run here when there
-is none) and runs of its own: the fit at three corners, every block as its
-schematic, and the regulation bench against load and VDD. It refuses a
+is none) and runs of its own: the 1,000 bursts, the fit at three corners,
+every block as its schematic, and the regulation bench against load and VDD.
+It refuses a
 sign-off run whose inputs differ from the sources, and names the commit in
 every table and plot. It needs gnuplot (Debian's `gnuplot-nox`).
 
