@@ -325,7 +325,7 @@ proc sheet::main {template out label} {
     set blocks [dict create \
         @LABEL@     $label \
         @VERDICT@   "SIGNOFF [dict get $report verdict] for demand_boost and SIGNOFF [dict get $core_report verdict] for pump_core" \
-        @ROWS@      [sheet::table "" {Row Limit Unit Corner Model "Schematic, all blocks" "Sign-off, core extracted"} $rows] \
+        @ROWS@      [sheet::table "" {Row Limit Unit Corner Model "Schematic, every block, drawn ones without wire loads" "Sign-off, pump core, clock driver and its level shifters extracted"} $rows] \
         @CORE@      [sheet::table "" {Row Corner Value Unit Netlist} $core_rows] \
         @GOALS@     [sheet::table "" {Goal Status Result} $goals] \
         @MODEL@     [sheet::table "" [concat Parameter Unit $corners] [sheet::model_table $models]] \

@@ -1,0 +1,2 @@
+.subckt pump_core vdd vss pha phb off_h vout
+.ends pump_core
