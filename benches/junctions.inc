@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* junctions.inc  largest forward bias of each core junction
+* junctions.inc  largest forward bias of each checked junction
 * ------------------------------------------------------------------------------
 * Written by benches/junctions.tcl; edit that script, not this file.
 .control
@@ -81,6 +81,20 @@ let bias = vecmax(-v(xdut.xcore.mid3b))
 echo "substrate well_mid3b $&bias" >> junction.txt
 let bias = vecmax(-v(xdut.xcore.mid4b))
 echo "substrate well_mid4b $&bias" >> junction.txt
+
+* driver output drains to the substrate and to their n-wells
+let bias = vecmax(-v(xdut.pha))
+echo "driver bufa3n $&bias" >> junction.txt
+let bias = vecmax(v(xdut.pha) - v(vdd))
+echo "driver bufa3p $&bias" >> junction.txt
+let bias = vecmax(-v(xdut.phb))
+echo "driver bufb3n $&bias" >> junction.txt
+let bias = vecmax(v(xdut.phb) - v(vdd))
+echo "driver bufb3p $&bias" >> junction.txt
+let bias = vecmax(-v(xdut.off_h))
+echo "driver bufo2n $&bias" >> junction.txt
+let bias = vecmax(v(xdut.off_h) - v(vdd))
+echo "driver bufo2p $&bias" >> junction.txt
 
 * pass and output switch junctions, which conduct by design
 let bias = vecmax(v(xdut.xcore.input) - v(xdut.xcore.a1))

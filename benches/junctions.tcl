@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# junctions.tcl  writes junctions.inc, the core's junction checks
+# junctions.tcl  writes junctions.inc, the macro's junction checks
 # ------------------------------------------------------------------------------
 # usage: tclsh benches/junctions.tcl > benches/junctions.inc
 # Each check is the largest forward bias over the run, p side minus n side,
@@ -7,6 +7,7 @@
 
 proc node {name} {
     if {$name in {vdd vout}} { return "v($name)" }
+    if {$name in {pha phb off_h}} { return "v(xdut.$name)" }
     return "v(xdut.xcore.$name)"
 }
 
@@ -39,6 +40,13 @@ foreach branch {a b} { foreach k {1 2 3 4} { lappend substrate_nodes $branch$k }
 foreach branch {a b} { foreach k {2 3 4} { lappend substrate_nodes mid$k$branch } }
 foreach name $substrate_nodes { check substrate well_$name "" $name }
 
+# driver output drains: NMOS drains in the substrate, PMOS drains over their
+# n-wells on vdd
+foreach {output stage} {pha bufa3 phb bufb3 off_h bufo2} {
+    check driver ${stage}n "" $output
+    check driver ${stage}p $output vdd
+}
+
 # pass and output switch junctions, which conduct by design
 foreach branch {a b} {
     check pass pass1$branch input ${branch}1
@@ -52,11 +60,12 @@ set titles {
     pull      "pull drains to their pockets"
     clamp     "clamp sources to their pockets"
     substrate "pockets, n-wells and midpoint taps to the substrate"
+    driver    "driver output drains to the substrate and to their n-wells"
     pass      "pass and output switch junctions, which conduct by design"
 }
 
 puts "* ------------------------------------------------------------------------------"
-puts "* junctions.inc  largest forward bias of each core junction"
+puts "* junctions.inc  largest forward bias of each checked junction"
 puts "* ------------------------------------------------------------------------------"
 puts "* Written by benches/junctions.tcl; edit that script, not this file."
 puts ".control"

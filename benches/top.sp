@@ -272,6 +272,16 @@ let stress = peak(v(xdut.xdiv.dis_mid), zero)
 echo "drain discharge_bottom $&stress" >> stress.txt
 let stress = peak(v(xdut.xdiv.discharge_h), zero)
 echo "gate discharge_bottom $&stress" >> stress.txt
+
+* phase extremes over the whole run
+let phase_extreme = vecmin(v(xdut.pha))
+echo "pha_min_v = $&phase_extreme"
+let phase_extreme = vecmax(v(xdut.pha))
+echo "pha_max_v = $&phase_extreme"
+let phase_extreme = vecmin(v(xdut.phb))
+echo "phb_min_v = $&phase_extreme"
+let phase_extreme = vecmax(v(xdut.phb))
+echo "phb_max_v = $&phase_extreme"
 .endc
 
 * junction forward bias over the whole run

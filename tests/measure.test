@@ -204,16 +204,18 @@ test trip-never "a comparator that never trips prints a failing level" -body {
     dict get [trip::figures [case_wave trip_ramp_never.dat] [case_wave trip_stair_low_first.dat]] vtrip_v
 } -result 0
 
-# ---- core junctions ----
+# ---- junctions ----
 test junction-worst "largest signed bias of each class, worst one in the middle" -body {
     set worst [top::junctions [case_file junction_mixed.txt]]
-    list [dict get $worst lift] [dict get $worst substrate] [dict get $worst clamp] [dict get $worst pass]
-} -result {{0.45 lift4a} {-0.9 well_mid4b} {0.31 clamp4b} {0.95 pass2a}}
+    list [dict get $worst lift] [dict get $worst substrate] [dict get $worst clamp] [dict get $worst pass] \
+         [dict get $worst driver]
+} -result {{0.45 lift4a} {-0.9 well_mid4b} {0.31 clamp4b} {0.95 pass2a} {0.39 bufb3n}}
 
 test junction-order "the same worst in the reverse order" -body {
     set worst [top::junctions [case_file junction_reversed.txt]]
-    list [dict get $worst lift] [dict get $worst substrate] [dict get $worst header] [dict get $worst pull]
-} -result {{0.45 lift4a} {-0.9 well_mid4b} {-3.3 header} {0.20 pull2a}}
+    list [dict get $worst lift] [dict get $worst substrate] [dict get $worst header] [dict get $worst pull] \
+         [dict get $worst driver]
+} -result {{0.45 lift4a} {-0.9 well_mid4b} {-3.3 header} {0.20 pull2a} {0.39 bufb3n}}
 
 test junction-missing-class "a file without a class fails" -body {
     top::junctions [case_file junction_no_header.txt]
