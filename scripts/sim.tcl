@@ -99,7 +99,7 @@ proc sim::tags {blocks parasitics {drawn_children {}}} {
                 if {[llength $children]} { append phrase " (its [join $children {, }] schematic too)" }
             }
             cells {
-                set phrase "sequencer as $children kit cells at transistor level"
+                set phrase "sequencer as kit cells at transistor level ($children cell types)"
             }
         }
         lappend phrases $phrase

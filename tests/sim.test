@@ -51,7 +51,7 @@ test parasitics-default "capacitance unless a cell asks for resistance" -body {
 test tags-phrases "one phrase a block, resistance and children named" -body {
     sim::tags [sim::blocks [case_text sim_cells.spice]] [sim::parasitics $config] \
         [dict create clock_driver "3 level_shifters"]
-} -result {clock_driver extracted (with wire resistance, with its 3 level_shifters); pump_core extracted (capacitance only); comparator schematic (its level_shifter schematic too); divider schematic (its level_shifter schematic too); sequencer as 2 kit cells at transistor level}
+} -result {clock_driver extracted (with wire resistance, with its 3 level_shifters); pump_core extracted (capacitance only); comparator schematic (its level_shifter schematic too); divider schematic (its level_shifter schematic too); sequencer as kit cells at transistor level (2 cell types)}
 
 test tags-all-schematic "a run with no drawn block says schematic for each" -body {
     sim::tags {{pump_core schematic {}} {comparator schematic level_shifter}} {}
