@@ -5,44 +5,18 @@
 .control
 
 * lift drains to their n-wells
-let bias = vecmax(v(xdut.xcore.gate2a) - v(xdut.xcore.well2a))
+let bias = vecmax(v(xdut.xcore.gate2a) - v(xdut.xcore.b2))
 echo "lift lift2a $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate3a) - v(xdut.xcore.well3a))
+let bias = vecmax(v(xdut.xcore.gate3a) - v(xdut.xcore.b3))
 echo "lift lift3a $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate4a) - v(xdut.xcore.well4a))
+let bias = vecmax(v(xdut.xcore.gate4a) - v(xdut.xcore.b4))
 echo "lift lift4a $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate2b) - v(xdut.xcore.well2b))
+let bias = vecmax(v(xdut.xcore.gate2b) - v(xdut.xcore.a2))
 echo "lift lift2b $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate3b) - v(xdut.xcore.well3b))
+let bias = vecmax(v(xdut.xcore.gate3b) - v(xdut.xcore.a3))
 echo "lift lift3b $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate4b) - v(xdut.xcore.well4b))
+let bias = vecmax(v(xdut.xcore.gate4b) - v(xdut.xcore.a4))
 echo "lift lift4b $&bias" >> junction.txt
-
-* well switch sources to their n-wells
-let bias = vecmax(v(xdut.xcore.b2) - v(xdut.xcore.well2a))
-echo "switch well_lift2a $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate2a) - v(xdut.xcore.well2a))
-echo "switch well_gate2a $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.b3) - v(xdut.xcore.well3a))
-echo "switch well_lift3a $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate3a) - v(xdut.xcore.well3a))
-echo "switch well_gate3a $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.b4) - v(xdut.xcore.well4a))
-echo "switch well_lift4a $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate4a) - v(xdut.xcore.well4a))
-echo "switch well_gate4a $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.a2) - v(xdut.xcore.well2b))
-echo "switch well_lift2b $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate2b) - v(xdut.xcore.well2b))
-echo "switch well_gate2b $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.a3) - v(xdut.xcore.well3b))
-echo "switch well_lift3b $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate3b) - v(xdut.xcore.well3b))
-echo "switch well_gate3b $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.a4) - v(xdut.xcore.well4b))
-echo "switch well_lift4b $&bias" >> junction.txt
-let bias = vecmax(v(xdut.xcore.gate4b) - v(xdut.xcore.well4b))
-echo "switch well_gate4b $&bias" >> junction.txt
 
 * header drain to its n-well
 let bias = vecmax(v(xdut.xcore.input) - v(vdd))
@@ -107,18 +81,6 @@ let bias = vecmax(-v(xdut.xcore.mid3b))
 echo "substrate well_mid3b $&bias" >> junction.txt
 let bias = vecmax(-v(xdut.xcore.mid4b))
 echo "substrate well_mid4b $&bias" >> junction.txt
-let bias = vecmax(-v(xdut.xcore.well2a))
-echo "substrate lift_well2a $&bias" >> junction.txt
-let bias = vecmax(-v(xdut.xcore.well3a))
-echo "substrate lift_well3a $&bias" >> junction.txt
-let bias = vecmax(-v(xdut.xcore.well4a))
-echo "substrate lift_well4a $&bias" >> junction.txt
-let bias = vecmax(-v(xdut.xcore.well2b))
-echo "substrate lift_well2b $&bias" >> junction.txt
-let bias = vecmax(-v(xdut.xcore.well3b))
-echo "substrate lift_well3b $&bias" >> junction.txt
-let bias = vecmax(-v(xdut.xcore.well4b))
-echo "substrate lift_well4b $&bias" >> junction.txt
 
 * pass and output switch junctions, which conduct by design
 let bias = vecmax(v(xdut.xcore.input) - v(xdut.xcore.a1))

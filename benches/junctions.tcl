@@ -16,17 +16,9 @@ proc check {class device p n} {
     lappend checks $class $device $p $n
 }
 
-# lift drains on the gate, n-wells switched to the higher of gate and lift node
-foreach branch {a b} {
-    foreach k {2 3 4} { check lift lift$k$branch gate$k$branch well$k$branch }
-}
-
-# well switch sources: the lift node and the gate, each against the switched well
+# lift drains: gate of stage k of one branch, n-well on the other branch's node
 foreach {branch other} {a b b a} {
-    foreach k {2 3 4} {
-        check switch well_lift$k$branch $other$k well$k$branch
-        check switch well_gate$k$branch gate$k$branch well$k$branch
-    }
+    foreach k {2 3 4} { check lift lift$k$branch gate$k$branch $other$k }
 }
 
 check header header input vdd
@@ -46,7 +38,6 @@ set substrate_nodes {input}
 foreach branch {a b} { foreach k {1 2 3 4} { lappend substrate_nodes $branch$k } }
 foreach branch {a b} { foreach k {2 3 4} { lappend substrate_nodes mid$k$branch } }
 foreach name $substrate_nodes { check substrate well_$name "" $name }
-foreach branch {a b} { foreach k {2 3 4} { check substrate lift_well$k$branch "" well$k$branch } }
 
 # pass and output switch junctions, which conduct by design
 foreach branch {a b} {
@@ -57,7 +48,6 @@ foreach branch {a b} {
 
 set titles {
     lift      "lift drains to their n-wells"
-    switch    "well switch sources to their n-wells"
     header    "header drain to its n-well"
     pull      "pull drains to their pockets"
     clamp     "clamp sources to their pockets"

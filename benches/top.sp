@@ -52,8 +52,6 @@ vdis_copy   dis_copy_bottom  0                0
 .save v(xdut.xcore.mid2b) v(xdut.xcore.mid3b) v(xdut.xcore.mid4b)
 .save v(xdut.xcore.gate2a) v(xdut.xcore.gate3a) v(xdut.xcore.gate4a)
 .save v(xdut.xcore.gate2b) v(xdut.xcore.gate3b) v(xdut.xcore.gate4b)
-.save v(xdut.xcore.well2a) v(xdut.xcore.well3a) v(xdut.xcore.well4a)
-.save v(xdut.xcore.well2b) v(xdut.xcore.well3b) v(xdut.xcore.well4b)
 .save v(xdut.xdiv.dis_drain) v(xdut.xdiv.dis_mid) v(xdut.xdiv.discharge_h) i(vdis_copy)
 .save v(xdut.xdiv.string_039) v(xdut.xdiv.string_064) v(xdut.xdiv.string_088)
 
@@ -94,18 +92,6 @@ let stress = peak(v(xdut.xcore.b4), zero)
 echo "well well_b4 $&stress" >> stress.txt
 let stress = peak(v(vdd), zero)
 echo "well well_vdd $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well2a), zero)
-echo "well lift_well2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well3a), zero)
-echo "well lift_well3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well4a), zero)
-echo "well lift_well4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well2b), zero)
-echo "well lift_well2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well3b), zero)
-echo "well lift_well3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well4b), zero)
-echo "well lift_well4b $&stress" >> stress.txt
 
 * couplers
 let stress = peak(v(xdut.xcore.a1), v(xdut.pha))
@@ -168,22 +154,6 @@ let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.b2))
 echo "drain lift2a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.b2))
 echo "mim boot2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.a2), v(xdut.xcore.well2a))
-echo "gate lift2a_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.well2a))
-echo "drain lift2a_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.b2))
-echo "gate well_lift2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.well2a))
-echo "gate well_lift2a_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.b2), v(xdut.xcore.well2a))
-echo "drain well_lift2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.b2), v(xdut.xcore.gate2a))
-echo "gate well_gate2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate2a), v(xdut.xcore.well2a))
-echo "drain well_gate2a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well2a), v(xdut.xcore.b2))
-echo "mim well_hold2a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b2), v(xdut.xcore.b1))
 echo "drain pass2b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.b1))
@@ -200,22 +170,6 @@ let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.a2))
 echo "drain lift2b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.a2))
 echo "mim boot2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.b2), v(xdut.xcore.well2b))
-echo "gate lift2b_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.well2b))
-echo "drain lift2b_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.a2))
-echo "gate well_lift2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.well2b))
-echo "gate well_lift2b_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.a2), v(xdut.xcore.well2b))
-echo "drain well_lift2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.a2), v(xdut.xcore.gate2b))
-echo "gate well_gate2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate2b), v(xdut.xcore.well2b))
-echo "drain well_gate2b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well2b), v(xdut.xcore.a2))
-echo "mim well_hold2b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a3), v(xdut.xcore.a2))
 echo "drain pass3a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.a2))
@@ -232,22 +186,6 @@ let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.b3))
 echo "drain lift3a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.b3))
 echo "mim boot3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.a3), v(xdut.xcore.well3a))
-echo "gate lift3a_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.well3a))
-echo "drain lift3a_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.b3))
-echo "gate well_lift3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.well3a))
-echo "gate well_lift3a_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.b3), v(xdut.xcore.well3a))
-echo "drain well_lift3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.b3), v(xdut.xcore.gate3a))
-echo "gate well_gate3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate3a), v(xdut.xcore.well3a))
-echo "drain well_gate3a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well3a), v(xdut.xcore.b3))
-echo "mim well_hold3a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b3), v(xdut.xcore.b2))
 echo "drain pass3b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.b2))
@@ -264,22 +202,6 @@ let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.a3))
 echo "drain lift3b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.a3))
 echo "mim boot3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.b3), v(xdut.xcore.well3b))
-echo "gate lift3b_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.well3b))
-echo "drain lift3b_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.a3))
-echo "gate well_lift3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.well3b))
-echo "gate well_lift3b_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.a3), v(xdut.xcore.well3b))
-echo "drain well_lift3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.a3), v(xdut.xcore.gate3b))
-echo "gate well_gate3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate3b), v(xdut.xcore.well3b))
-echo "drain well_gate3b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well3b), v(xdut.xcore.a3))
-echo "mim well_hold3b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.a4), v(xdut.xcore.a3))
 echo "drain pass4a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.a3))
@@ -296,22 +218,6 @@ let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.b4))
 echo "drain lift4a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.b4))
 echo "mim boot4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.a4), v(xdut.xcore.well4a))
-echo "gate lift4a_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.well4a))
-echo "drain lift4a_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.b4))
-echo "gate well_lift4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.well4a))
-echo "gate well_lift4a_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.b4), v(xdut.xcore.well4a))
-echo "drain well_lift4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.b4), v(xdut.xcore.gate4a))
-echo "gate well_gate4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate4a), v(xdut.xcore.well4a))
-echo "drain well_gate4a $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well4a), v(xdut.xcore.b4))
-echo "mim well_hold4a $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.b4), v(xdut.xcore.b3))
 echo "drain pass4b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.b3))
@@ -328,22 +234,6 @@ let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.a4))
 echo "drain lift4b $&stress" >> stress.txt
 let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.a4))
 echo "mim boot4b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.b4), v(xdut.xcore.well4b))
-echo "gate lift4b_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.well4b))
-echo "drain lift4b_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.a4))
-echo "gate well_lift4b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.well4b))
-echo "gate well_lift4b_body $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.a4), v(xdut.xcore.well4b))
-echo "drain well_lift4b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.a4), v(xdut.xcore.gate4b))
-echo "gate well_gate4b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.gate4b), v(xdut.xcore.well4b))
-echo "drain well_gate4b $&stress" >> stress.txt
-let stress = peak(v(xdut.xcore.well4b), v(xdut.xcore.a4))
-echo "mim well_hold4b $&stress" >> stress.txt
 
 * start-up clamps and output switches
 let stress = peak(v(xdut.xcore.a2), v(xdut.xcore.input))

@@ -54,67 +54,47 @@ proc up {x y1 y2} {
 }
 
 # ---- pump stage tile -----------------------------------------------------------
-# Pass, pull and lift devices, the two well switches beside the lift, and the
-# bootstrap and well capacitors over them. Tracks in metal 2 above the
-# devices: well, gate, input, output, lift. The pins leave upwards in metal 1
-# at the top edge (y = 25); the gate's and the well's are only probed.
+# Pass device, pull device, lift device and bootstrap capacitor of one stage.
+# Tracks in metal 2 above the devices: gate, input, output, lift. The pins leave
+# upwards in metal 1 at the top edge (y = 25); the gate's is only probed.
 
-set ttrack {well 15 gate 17 input 19 output 21 lift 23}
+set ttrack {gate 17 input 19 output 21 lift 23}
 set ttop 25.0
 
 load pump_stage -force
 set e_pass [nmos pass  6.845 9.09 2 0.5 1]   ;# pass: tied = input, gate, other = output
 set e_pull [nmos pull 20.93  9.09 5 0.5 2]   ;# pull: tied = input, gate = output, other = gate
-set e_lift [fet  lift pfet_g5v0d10v5 31.81 9.09 1 2 1 0 0]
-set e_well_lift [mos well_lift pfet 38.04 9.09 3 0.5 2]  ;# tied = well, gate = gate, other = lift
-set e_well_gate [mos well_gate pfet 43.91 9.09 3 0.5 2]  ;# tied = well, gate = lift, other = gate
+set e_lift [mos  lift pfet 31.81 9.09 1 2 1] ;# lift: tied = lift, gate = output, other = gate
 
 # x extents that the substrate taps keep clear of: pockets to their n-well
-# ring, each PMOS to its n-well. The three n-wells are on one net and 2 um
-# apart, too close for a tap strip between them.
+# ring, the PMOS to its n-well
 set tile_keep [list 6.845 [expr {[lindex $e_pass 6] + 2.8}] \
                     20.93 [expr {[lindex $e_pull 6] + 2.8}] \
-                    31.81 3.29 \
-                    38.04 [expr {[lindex $e_well_lift 6] + 1.0}] \
-                    43.91 [expr {[lindex $e_well_gate 6] + 1.0}]]
+                    31.81 [expr {[lindex $e_lift 6] + 1.0}]]
 
-foreach {e tied gate other} [list $e_pass input gate output  $e_pull input output gate \
-        $e_well_lift well gate lift  $e_well_gate well lift gate] {
+foreach {e tied gate other} [list $e_pass input gate output  $e_pull input output gate  $e_lift lift output gate] {
     lassign $e xl xg xr ybar ygate ymid
     up $xl $ybar  [dict get $ttrack $tied]
     up $xg $ygate [dict get $ttrack $gate]
     up $xr $ymid  [dict get $ttrack $other]
 }
-foreach {exit net} {source lift gate output drain gate body well} {
-    lassign [dict get $e_lift $exit] x y
-    up $x $y [dict get $ttrack $net]
-}
 
-# bootstrap capacitor over the pull and lift devices, well capacitor over the
-# lift's drain: bottom plates up to the lift track, top plates led round to
-# the gate and well tracks
-place boot sky130_fd_pr__cap_mim_m3_1 27.2 19.5 0 w 4.85 l 4.85
-rect m3 26.9 21.5 27.5 23.3
-via via2 27.2 23
-rect m4 21.7 18.5 25.5 20.5
+# bootstrap capacitor over the lift and pull devices: bottom plate on the
+# lift track, top plate led round to the gate track
+place boot sky130_fd_pr__cap_mim_m3_1 29.5 19.5 0 w 10 l 10
+stack via2 via2 34.4 23
+rect m4 21.7 18.5 24.4 20.5
 rect m4 21.7 16.7 22.3 20.5
 stack via1 via3 22.0 17
 
-place hold sky130_fd_pr__cap_mim_m3_1 35.0 20.0 0 w 3 l 3
-rect m3 34.7 21.0 35.3 23.3
-via via2 35.0 23
-rect m4 34.7 15.0 35.3 19.0
-stack via2 via3 35.0 15
-
 # tracks
-wire m2 0.8 28.5 15 [lindex $e_well_gate 0] 15
-wire m2 0.8 [lindex $e_pass 1] 17 [lindex $e_well_gate 2] 17
+wire m2 0.8 [lindex $e_pass 1] 17 [lindex $e_lift 2] 17
 wire m2 0.8 [lindex $e_pass 0] 19 [lindex $e_pull 0] 19
-wire m2 0.8 [lindex $e_pass 2] 21 31.81 21
-wire m2 0.8 26.5 23 [lindex $e_well_gate 1] 23
+wire m2 0.8 [lindex $e_pass 2] 21 [lindex $e_lift 1] 21
+wire m2 0.8 26.5 23 34.8 23
 
 # pins
-foreach {name x} {gate 15.0 input 11.0 output 13.0 lift 26.5 well 36.8} {
+foreach {name x} {gate 15.0 input 11.0 output 13.0 lift 26.5} {
     set y [dict get $ttrack $name]
     up $x $ttop $y
     pin $name m1 [expr {$x - 0.15}] [expr {$ttop - 0.5}] [expr {$x + 0.15}] $ttop
@@ -167,9 +147,9 @@ foreach br {a b} {
     foreach {name x w nf tied gate oth} [list \
             pass1  11.82   2  1 input  ${o}1  ${br}1 \
             clamp2 25.51   1  1 input  input  ${br}2 \
-            clamp3 87.855  1  1 ${br}1 ${br}1 ${br}3 \
-            clamp4 149.895 1  1 ${br}2 ${br}2 ${br}4 \
-            out    212.33  10 2 ${br}4 ${br}4 vout] {
+            clamp3 81.855  1  1 ${br}1 ${br}1 ${br}3 \
+            clamp4 131.895 1  1 ${br}2 ${br}2 ${br}4 \
+            out    182.33  10 2 ${br}4 ${br}4 vout] {
         set e [nmos ${name}$br [expr {$s * $x}] $row $w 0.5 $nf $flip]
         lassign $e xl xg xr ybar ygate ymid hw
         lappend keep [expr {$s * $x}] [expr {$hw + 2.8}]
@@ -179,7 +159,7 @@ foreach br {a b} {
     }
 
     # stage tiles, the tile's x = 0 at gx from the middle
-    foreach {stage gx} {2 81.01 3 143.05 4 205.09} {
+    foreach {stage gx} {2 75.01 3 125.05 4 175.09} {
         foreach {tx half} $tile_keep { lappend keep [expr {$s * ($gx - $tx)}] $half }
         box 0 0 0 0
         getcell pump_stage
@@ -196,14 +176,11 @@ foreach br {a b} {
             set x [expr {$s * ($gx - $lx)}]
             up $x 25.0 [track $net $x]
         }
-        # the lifted gate and the lift's n-well keep their schematic names,
-        # gate2a, well2a and so on
-        foreach {lx net} {15.0 gate 36.8 well} {
-            set x [expr {$s * ($gx - $lx)}]
-            rect m1 [expr {$x - 0.15}] 24.5 [expr {$x + 0.15}] 25.0
-            box [u [expr {$x - 0.15}]] [u 24.5] [u [expr {$x + 0.15}]] [u 25.0]
-            label $net$stage$br c m1
-        }
+        # the lifted gate keeps its schematic name, gate2a and so on
+        set x [expr {$s * ($gx - 15.0)}]
+        rect m1 [expr {$x - 0.15}] 24.5 [expr {$x + 0.15}] 25.0
+        box [u [expr {$x - 0.15}]] [u 24.5] [u [expr {$x + 0.15}]] [u 25.0]
+        label gate$stage$br c m1
     }
 
     # coupler columns of two units each; the phase of a stage alternates

@@ -15,7 +15,7 @@ namespace eval top {
     variable ratings {mim 5.0 gate 5.5 drain 10.5 well 10.5}
 
     # junction classes of benches/junctions.inc, in print order
-    variable junction_classes {lift switch header pull clamp substrate pass}
+    variable junction_classes {lift header pull clamp substrate pass}
 }
 
 # lines "CLASS DEVICE VOLTS" of a stress or junction file, each checked

@@ -16,14 +16,14 @@ Xpass1a         a1      b1      input   input   sky130_fd_pr__nfet_g5v0d10v5  w=
 Xpass1b         b1      a1      input   input   sky130_fd_pr__nfet_g5v0d10v5  w=2  l=0.5  ad=1.08  as=1.08  pd=5.08  ps=5.08
 
 * stages 2 to 4, branch a
-Xstage2a        a1      a2      b2      gate2a  well2a  pump_stage
-Xstage3a        a2      a3      b3      gate3a  well3a  pump_stage
-Xstage4a        a3      a4      b4      gate4a  well4a  pump_stage
+Xstage2a        a1      a2      b2      gate2a  pump_stage
+Xstage3a        a2      a3      b3      gate3a  pump_stage
+Xstage4a        a3      a4      b4      gate4a  pump_stage
 
 * stages 2 to 4, branch b
-Xstage2b        b1      b2      a2      gate2b  well2b  pump_stage
-Xstage3b        b2      b3      a3      gate3b  well3b  pump_stage
-Xstage4b        b3      b4      a4      gate4b  well4b  pump_stage
+Xstage2b        b1      b2      a2      gate2b  pump_stage
+Xstage3b        b2      b3      a3      gate3b  pump_stage
+Xstage4b        b3      b4      a4      gate4b  pump_stage
 
 * start-up clamps
 * While the output is still low, a falling phase would pull the later pump

@@ -207,21 +207,17 @@ test trip-never "a comparator that never trips prints a failing level" -body {
 # ---- core junctions ----
 test junction-worst "largest signed bias of each class, worst one in the middle" -body {
     set worst [top::junctions [case_file junction_mixed.txt]]
-    list [dict get $worst lift] [dict get $worst switch] [dict get $worst substrate] [dict get $worst clamp] [dict get $worst pass]
-} -result {{0.45 lift4a} {0.27 well_gate4b} {-0.9 well_mid4b} {0.31 clamp4b} {0.95 pass2a}}
+    list [dict get $worst lift] [dict get $worst substrate] [dict get $worst clamp] [dict get $worst pass]
+} -result {{0.45 lift4a} {-0.9 well_mid4b} {0.31 clamp4b} {0.95 pass2a}}
 
 test junction-order "the same worst in the reverse order" -body {
     set worst [top::junctions [case_file junction_reversed.txt]]
-    list [dict get $worst lift] [dict get $worst switch] [dict get $worst substrate] [dict get $worst header] [dict get $worst pull]
-} -result {{0.45 lift4a} {0.27 well_gate4b} {-0.9 well_mid4b} {-3.3 header} {0.20 pull2a}}
+    list [dict get $worst lift] [dict get $worst substrate] [dict get $worst header] [dict get $worst pull]
+} -result {{0.45 lift4a} {-0.9 well_mid4b} {-3.3 header} {0.20 pull2a}}
 
 test junction-missing-class "a file without a class fails" -body {
     top::junctions [case_file junction_no_header.txt]
 } -returnCodes error -match glob -result {*no header junction*}
-
-test junction-missing-switch "a file without the well switches fails" -body {
-    top::junctions [case_file junction_no_switch.txt]
-} -returnCodes error -match glob -result {*no switch junction*}
 
 test junction-nan "a non-number fails" -body {
     top::junctions [case_file junction_nan.txt]

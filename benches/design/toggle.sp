@@ -46,8 +46,6 @@ xdut    vdd vddl 0 clk en vref vout ready   demand_boost
 .save v(xdut.xcore.mid2b) v(xdut.xcore.mid3b) v(xdut.xcore.mid4b)
 .save v(xdut.xcore.gate2a) v(xdut.xcore.gate3a) v(xdut.xcore.gate4a)
 .save v(xdut.xcore.gate2b) v(xdut.xcore.gate3b) v(xdut.xcore.gate4b)
-.save v(xdut.xcore.well2a) v(xdut.xcore.well3a) v(xdut.xcore.well4a)
-.save v(xdut.xcore.well2b) v(xdut.xcore.well3b) v(xdut.xcore.well4b)
 
 .control
 set wr_singlescale
