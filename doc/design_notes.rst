@@ -223,8 +223,8 @@ strip, at 0.36 mA each at Tj 90 C) to metal 1 and returns along the ring to
 vss. The extraction ties the substrate to vss as an ideal node, so no bench
 shows the bounce of this path.
 
-2.10 Lift drain at start-up and restart (review D7), three attempts
--------------------------------------------------------------------
+2.10 Lift drain at start-up and restart (review D7), four attempts
+------------------------------------------------------------------
 
 Each lift PMOS must keep its drain, the lifted gate, within 0.3 V of forward
 bias of its n-well on the lift node, at start-up, restart and disable too.
@@ -248,7 +248,7 @@ capacitor moves the gate with b4, but the pull puts it back on a3 within
 the half-cycle. The same holds for branch b. Stages 2 and 3 stay below
 0.22 V.
 
-Three attempts were made.
+Four attempts were made.
 
 1. A bootstrap of 10 x 10 um (178 fF at cap low, a share of 0.91 of the gate
    node), the fix that P2 names, drawn in the tile over the pull and lift
@@ -270,6 +270,99 @@ Three attempts were made.
    its body forward-biased. The kit's native 5 V NMOS would clamp at about
    0.2 V, but it is drawn in the substrate, where its body effect at 9 V
    raises its threshold past a volt.
+4. A well switch (review D16): two cross-coupled 5 V PMOS that take the
+   lift's n-well to the higher of two nodes, with the bootstrap back to
+   4.85 x 4.85 um (about 50 fF). The scratch bench was the pump through the
+   clock driver with run and active low from 1.6 to 1.75 us, 50 pF and the
+   5 uA sink (not committed, 16 s a run with the core's schematic). Switching
+   between the lift node and the stage input, as the review names it, puts a
+   p+ diffusion on the stage input into the well, and those two nodes part
+   by up to 0.9 V at start-up, about the switches' threshold, so the well
+   sits between them. Switching between the lift node and the lifted gate,
+   which the bootstrap keeps within about 0.6 V of each other, with 6/0.5
+   switches and a 3 x 3 um MIM from the well to the lift node, met the bound
+   on the schematic core except for 0.32 V in the first edge after enable
+   at ff_hot. That version was drawn (commit dd09c1a, `signoff run
+   signoff/pump_core.toml --only drc` and `--only lvs` clean) and did worse
+   on the extracted core than the 10 x 10 um bootstrap alone.
+
+The next table gives the largest forward bias of the lift drain and of the
+switches' other diffusions (lift node, then stage input where there is one)
+over each run, in volts. The top and toggle rows are
+`signoff sim -j 1 benches/design/design.toml top` (or toggle) `--corner C`,
+the toggle runs with --schematic, at commit 7e041bf (schematic) and dd09c1a
+(extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Well switch
+     - Core, run
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Lift node and input, 1/0.5, 178 fF bootstrap
+     - schematic, scratch
+     - 0.53, 1.00, 0.60
+     - not run
+     - not run
+   * - Lift node and input, 20/0.5, MIMs of 2.5 um to the lift node and
+       3.5 um to the input
+     - schematic, scratch
+     - 0.30, 0.36, 0.35
+     - 0.36, 0.50, 0.39
+     - 0.30, 0.25, 0.31
+   * - Lift node and gate, 6/0.5, 3 um MIM
+     - schematic, scratch
+     - 0.25, 0.21
+     - 0.22, 0.28
+     - 0.32, 0.15
+   * - Lift node and gate, 6/0.5, 3 um MIM
+     - schematic, toggle
+     - 0.259, 0.215
+     - not run
+     - 0.341, 0.159
+   * - Lift node and gate, 6/0.5, 3 um MIM
+     - extracted, scratch
+     - not run
+     - 0.75, 1.04
+     - not run
+   * - Lift node and gate, 6/0.5, 3 um MIM
+     - extracted, top
+     - not run
+     - 0.720, 1.020
+     - not run
+   * - Lift node and gate, 6/0.5, 6 um MIM
+     - extracted, scratch
+     - not run
+     - 0.50, 0.66
+     - not run
+   * - Lift-node switch gated from the stage output, 3 um MIM
+     - extracted, scratch
+     - 0.70, 0.68
+     - 0.58, 0.72
+     - 0.68, 0.57
+
+On the extracted core the stage input, the lift node and the gate stay
+within a threshold of one another for most of the first 2 us of a ramp, so
+both switches are off and the well floats. The extraction gives each well
+11 fF to the substrate against 20 fF of MIM and 5 fF of wiring to the lift
+node, so the well rises by about two thirds of each 3 V edge and its
+junctions take the rest, up to 1 V. The schematic carries no well
+capacitance, which is why the scratch runs on it met the bound. A floating
+well follows within 0.3 V only with a capacitor of about ten times its
+substrate capacitance to the lift node: 6 x 6 um gave 0.50 and 0.66 V, and
+8 x 8 um does not fit the tile as drawn. Gating the lift-node switch from
+the stage output, which is on the other phase, turns it fully on in every
+half-cycle in which the lift conducts, and brought stage 4 to 0.30 and
+0.29 V at ss_cold, but stages 2 and 3 rose to 0.58 to 0.72 V.
+
+The 50 fF bootstrap gives the wake-up back. The top bench at ss_cold with
+the drawn well switch (commit dd09c1a) woke in 5.401 us against 6.251 us in
+the CI run of commit 5975cee, regulated at 8.960 V with 72.8 mV of ripple,
+and its worst device voltage was 94.1% of rating (well_a4 to the
+substrate). On the scratch bench at tt the core reached 8.97 V in 3.23 us
+against 3.43 us with the 10 x 10 um bootstrap and no switch.
 
 The 10 x 10 um bootstrap is kept and the row stays open in signoff/pending
 with the figures of the macro as built, 0.499, 0.503 and 0.411 V at tt,
@@ -277,9 +370,13 @@ ss_cold and ff_hot in the top bench of the CI run of commit 5975cee. The drain i
 0.29 um2 p+ diffusion, and a DC sweep of that junction in the kit's pfet model
 passes 1.5 nA at 0.4 V and 13 nA at 0.5 V at 125 C (scratch deck, not
 committed), for the few nanoseconds of each falling edge in the first half
-microsecond of a ramp. The fix that would hold 0.3 V is a topology change,
-such as a pull device that releases the gate while the stage's output is
-below its input.
+microsecond of a ramp. The core keeps its lift n-wells on the lift nodes
+(commit 3eead37). A fix that holds 0.3 V must drive the well through every
+common-mode edge rather than leave it floating inside the switches'
+threshold, or release the pull while the lift node is below the stage
+input. A pull that releases through a series NMOS gated from the lift node
+was tried on the scratch bench (schematic core, tt) and left the gate
+floating 0.50 V above the lift node.
 
 3. Comparator and divider
 =========================

@@ -24,8 +24,10 @@ Xlift   gate    output  lift    lift    sky130_fd_pr__pfet_g5v0d10v5  w=1   l=2 
 * gate bootstrap
 * The lift turns off while its rail falls at the end of a transfer, and at
 * start-up, restart and disable. This capacitor carries the gate down with
-* the rail. Its share of the gate node must be at least 0.91 to hold the
-* lift drain within 0.3 V of its n-well through a 3.3 V fall.
+* the rail with a share of about 0.91 of the gate node. That share does not
+* hold the lift drain within 0.3 V of its n-well in the first half
+* microsecond of a ramp, where the pull holds the gate on the stage input
+* while the lift node sits below it (design notes 2.10).
 Xboot   gate    lift    sky130_fd_pr__cap_mim_m3_1  w=10    l=10    $ 178 fF at cap low against about 17 fF of gate node
 
 .ends pump_stage
