@@ -52,12 +52,17 @@ Xclamp   vout clamp  sky130_fd_pr__diode_pw2nd_11v0  area=100  perim=40
 .csparam vdd_level = {vdd}
 .csparam vddl_level = {vddl}
 
-.save pump_clk run active pha phb off_h vout i(Vvdd) i(Vvddl) i(Vpump)
+.save pump_clk run active pha phb off_h vout vdd i(Vvdd) i(Vvddl) i(Vpump)
 * The 0.1 ns step limit avoids a timestep failure at ss_cold with the pump.
 .tran 0.02n 1600n 0 0.1n
 
 .control
 run
+
+* phases for the post script
+set wr_singlescale
+set wr_vecnames
+wrdata driver.dat v(pha) v(phb) v(vdd)
 
 * non-overlap, pha falling to phb rising and back
 let gap_ab = 1
@@ -104,14 +109,6 @@ let pha_rise_ns = ta_rise*1e9
 let pha_fall_ns = ta_fall*1e9
 let phb_rise_ns = tb_rise*1e9
 let phb_fall_ns = tb_fall*1e9
-
-* pump coupling onto the low phase
-meas tran bump_a max v(pha) from=834.5n to=849.5n
-meas tran bump_b max v(phb) from=859.5n to=874.5n
-let low_phase_bump_v = bump_a
-if bump_b > bump_a
-  let low_phase_bump_v = bump_b
-end
 
 * charge per cycle while running
 meas tran q_vdd  integ i(Vvdd)  from=699.5n to=899.5n
@@ -184,7 +181,6 @@ echo "vdd_charge_pc = $&vdd_charge_pc"
 echo "vddl_charge_pc = $&vddl_charge_pc"
 echo "idd_run_ma = $&idd_run_ma"
 echo "pwr_10pct_mw = $&pwr_10pct_mw"
-echo "low_phase_bump_v = $&low_phase_bump_v"
 echo "pump_header_charge_pc = $&pump_charge_pc"
 echo "vout_max_v = $&vout_max"
 echo "vout_end_v = $&vout_end"
