@@ -28,7 +28,7 @@ load clock_driver -force
 # on its own side of the axis. The vddl track keeps the nets that swing to
 # VDD above it, away from the 1.8 V logic below.
 
-set floor   -4.6
+set floor   -6.9
 set tile_y  0.0
 set track_y {}
 set track_reach {}
@@ -112,14 +112,24 @@ proc shifter {side name in out_h outb_h} {
 # via columns on the lower half of each source stripe into a metal 2 plate,
 # on the upper half of each drain stripe into a metal 2 plate, both doubled
 # in metal 3. Each plate carries the whole current across its 2 um height.
+# The NMOS's guard ring lies in an n-tap ring on vdd (the well 1 um out, 1.2 um
+# wide), which collects the electrons its drain injects when the held phase is
+# kicked below ground.
 
 proc output {side name device w nf} {
     global floor
     set p [string match pfet* $device]
     set pitch 0.79
     set half [expr {$nf * $pitch / 2.0}]
-    set x [advance $side [expr {$half + ($p ? 1.145 : 1.0) + 0.45}] $p]
+    set x [advance $side [expr {$half + ($p ? 1.595 : 3.2)}] 1]
     place $name sky130_fd_pr__$device $x 0 0 w $w l 0.5 nf $nf guard 1 botc 0 viagb 100
+    if {!$p} {
+        set gx [expr {$half + 1.0}]
+        set gy [expr {$w / 2.0 + 1.135}]
+        foreach xr [nring [expr {$x - $gx}] -$gy [expr {$x + $gx}] $gy 1.0 0.45 0.375] {
+            lead vdd $xr [expr {$gy + 1.0}]
+        }
+    }
     set bot [expr {-$w / 2.0 - ($p ? 0.18 : 0.155)}]
     set top [expr {$bot + $w}]
     set mid [expr {$bot + $w / 2.0}]
@@ -184,7 +194,7 @@ foreach {phase side supply clock enable other} {a -1 vdd pump_clk run_g b  b 1 v
     lead drive_${phase}2 {*}[dict get $op gate]
 
     # output NMOS, its source plate down to the vss rail
-    set on [output $side out${phase}n nfet_g5v0d10v5 5 6]
+    set on [output $side out${phase}n nfet_g5v0d10v5 6 14]
     rect m2 [dict get $on x1] [expr {$floor - 1.0}] [dict get $on x2] [dict get $on s2]
     lead drive_${phase}2 {*}[dict get $on gate]
     wire m1 0.4 [dict get $on x] [dict get $on bar] [dict get $on x] $floor
@@ -202,8 +212,8 @@ foreach {phase side supply clock enable other} {a -1 vdd pump_clk run_g b  b 1 v
     pin ph$phase m3 [expr {min($xp, $xn) - 1.0}] [expr {$top - 2.0}] [expr {max($xp, $xn) + 1.0}] $top
 
     # buffers
-    device $side buf${phase}2p pfet_g5v0d10v5 5  0.5 2 drive_${phase}2 drive_${phase}1 vdd vdd
-    device $side buf${phase}2n nfet_g5v0d10v5 5  0.5 1 drive_${phase}2 drive_${phase}1 vss vss
+    device $side buf${phase}2p pfet_g5v0d10v5 3  0.5 1 drive_${phase}2 drive_${phase}1 vdd vdd
+    device $side buf${phase}2n nfet_g5v0d10v5 7  0.5 1 drive_${phase}2 drive_${phase}1 vss vss
     device $side buf${phase}1p pfet_g5v0d10v5 2  0.5 1 drive_${phase}1 drive_${phase}0 vdd vdd
     device $side buf${phase}1n nfet_g5v0d10v5 1  0.5 1 drive_${phase}1 drive_${phase}0 vss vss
     shifter $side shift$phase request_${phase}n drive_${phase}0 ""

@@ -209,6 +209,43 @@ proc pring {x1 y1 x2 y2 w {wb 0}} {
     ptap [expr {$x2 - $w}] [expr {$y1 + $wb}] $x2 [expr {$y2 - $w}]
 }
 
+# An n-tap ring w wide in a ring of n-well around the rectangle, the well
+# starting gap outside it and overlapping the tap by well on either side. The
+# tap is contacted to li all round but to metal 1 on its left and right sides
+# only, so leads in metal 1 may cross the top and bottom sides. Returns the x
+# of the left and right sides' middles.
+proc nring {x1 y1 x2 y2 gap w well} {
+    lassign [list [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+                  [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]] x1 y1 x2 y2
+    set out [expr {$gap + 2 * $well + $w}]
+    set tin [expr {$gap + $well}]
+    set tout [expr {$tin + $w}]
+    foreach {a b c d} [list \
+            -$out -$out $out -$gap   -$out $gap $out $out \
+            -$out -$gap -$gap $gap   $gap -$gap $out $gap] {
+        rect nwell [expr {($a < 0 ? $x1 : $x2) + $a}] [expr {($b < 0 ? $y1 : $y2) + $b}] \
+                   [expr {($c < 0 ? $x1 : $x2) + $c}] [expr {($d < 0 ? $y1 : $y2) + $d}]
+    }
+    set h [expr {$w / 2.0}]
+    set xl [expr {$x1 - $tin - $h}]
+    set xr [expr {$x2 + $tin + $h}]
+    set yb [expr {$y1 - $tin - $h}]
+    set yt [expr {$y2 + $tin + $h}]
+    foreach y [list $yb $yt] {
+        rect mvnsubdiff [expr {$x1 - $tout}] [expr {$y - $h}] [expr {$x2 + $tout}] [expr {$y + $h}]
+        rect li [expr {$x1 - $tout}] [expr {$y - $h}] [expr {$x2 + $tout}] [expr {$y + $h}]
+        rect mvnsc [expr {$x1 - $tout + 0.2}] [expr {$y - 0.085}] [expr {$x2 + $tout - 0.2}] [expr {$y + 0.085}]
+    }
+    foreach x [list $xl $xr] {
+        rect mvnsubdiff [expr {$x - $h}] [expr {$y1 - $tin}] [expr {$x + $h}] [expr {$y2 + $tin}]
+        rect li [expr {$x - $h}] [expr {$y1 - $tin}] [expr {$x + $h}] [expr {$y2 + $tin}]
+        rect m1 [expr {$x - $h}] [expr {$y1 - $tin}] [expr {$x + $h}] [expr {$y2 + $tin}]
+        rect mvnsc [expr {$x - 0.085}] [expr {$y1 - $tin + 0.2}] [expr {$x + 0.085}] [expr {$y2 + $tin - 0.2}]
+        rect mcon [expr {$x - 0.085}] [expr {$y1 - $tin + 0.2}] [expr {$x + 0.085}] [expr {$y2 + $tin - 0.2}]
+    }
+    return [list $xl $xr]
+}
+
 # ---- leads to tracks -----------------------------------------------------------
 
 # track_y holds the y of each net's metal 2 track; track_reach collects the x

@@ -73,20 +73,24 @@ Xshiftb  vddl vdd vss  request_bn  drive_b0  spare_b   level_shifter
 Xshifto  vddl vdd vss  active      active_h  off_h0    level_shifter
 
 * phase a buffer
+* Each edge of one phase drives pump current back through the other phase's
+* output NMOS, which must hold that phase within 0.3 V of ground, so it is
+* 84/0.5. The weak second-stage PMOS turns it on slowly and keeps the fall near
+* 1.1 ns at ff_hot, because the kick grows with the other phase's edge rate.
 Xbufa1p  drive_a1  drive_a0  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=1.08   as=1.08   pd=5.08    ps=5.08    $ shifter load as in its bench
 Xbufa1n  drive_a1  drive_a0  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5  ad=0.54   as=0.54   pd=3.08    ps=3.08
-Xbufa2p  drive_a2  drive_a1  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=10  l=0.5  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ fan-out 5
-Xbufa2n  drive_a2  drive_a1  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=5   l=0.5  ad=2.7    as=2.7    pd=11.08   ps=11.08
+Xbufa2p  drive_a2  drive_a1  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=3   l=0.5  ad=1.62   as=1.62   pd=7.08    ps=7.08    $ weak, the fall stays near 1.1 ns
+Xbufa2n  drive_a2  drive_a1  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=7   l=0.5  ad=3.78   as=3.78   pd=15.08   ps=15.08   $ rise kept with the larger load
 Xbufa3p  pha       drive_a2  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=70  l=0.5  nf=14  ad=10.15  as=11.6   pd=74.06   ps=84.64  $ 2.5 ns edges into 7 pF at ss_cold
-Xbufa3n  pha       drive_a2  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=30  l=0.5  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ fall matched to rise
+Xbufa3n  pha       drive_a2  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=84  l=0.5  nf=14  ad=12.18  as=13.92  pd=88.06   ps=100.64  $ holds the low phase against the pump
 
 * phase b buffer
 Xbufb1p  drive_b1  drive_b0  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=1.08   as=1.08   pd=5.08    ps=5.08    $ shifter load as in its bench
 Xbufb1n  drive_b1  drive_b0  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5  ad=0.54   as=0.54   pd=3.08    ps=3.08
-Xbufb2p  drive_b2  drive_b1  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=10  l=0.5  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ fan-out 5
-Xbufb2n  drive_b2  drive_b1  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=5   l=0.5  ad=2.7    as=2.7    pd=11.08   ps=11.08
+Xbufb2p  drive_b2  drive_b1  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=3   l=0.5  ad=1.62   as=1.62   pd=7.08    ps=7.08    $ weak, the fall stays near 1.1 ns
+Xbufb2n  drive_b2  drive_b1  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=7   l=0.5  ad=3.78   as=3.78   pd=15.08   ps=15.08   $ rise kept with the larger load
 Xbufb3p  phb       drive_b2  vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=70  l=0.5  nf=14  ad=10.15  as=11.6   pd=74.06   ps=84.64  $ 2.5 ns edges into 7 pF at ss_cold
-Xbufb3n  phb       drive_b2  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=30  l=0.5  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ fall matched to rise
+Xbufb3n  phb       drive_b2  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=84  l=0.5  nf=14  ad=12.18  as=13.92  pd=88.06   ps=100.64  $ holds the low phase against the pump
 
 * header control buffer
 Xbufo1p  off_h1    off_h0    vdd  vdd  sky130_fd_pr__pfet_g5v0d10v5  w=2   l=0.5  ad=1.08   as=1.08   pd=5.08    ps=5.08
