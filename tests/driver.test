@@ -12,8 +12,12 @@ proc near {value expected tolerance} {
     expr {$value ne "" && abs($value - $expected) <= $tolerance}
 }
 
+# the synthetic phases, written by their generator into a temporary folder
+set cases [makeDirectory driver_cases]
+exec [info nameofexecutable] [file join $root tests cases driver_make_cases.tcl] $cases
+
 proc case_wave {name} {
-    measure::read_wave [file join $::root tests cases $name]
+    measure::read_wave [file join $::cases $name]
 }
 
 proc pick {result names} {
@@ -71,7 +75,7 @@ test print-worst "the readable line names the worst phase" -body {
     set channel [open |[list [info nameofexecutable] << [join [list \
         "source [file join $root scripts measure.tcl]" \
         "source [file join $root scripts post_driver.tcl]" \
-        "driver::print \[driver::figures \[measure::read_wave [file join $root tests cases driver_phb_worst.dat]\]\]"] \n]] r]
+        "driver::print \[driver::figures \[measure::read_wave [file join $cases driver_phb_worst.dat]\]\]"] \n]] r]
     set lines [split [string trim [read $channel]] \n]
     close $channel
     list [lsearch -inline $lines {below_vss_v = *}] [string match "worst: phb 0.400 V below ground at 81.00 ns*" [lindex $lines end]]
@@ -94,4 +98,5 @@ test missing "a missing waveform file fails" -body {
     case_wave no_such_driver.dat
 } -returnCodes error -match glob -result {*no waveform file*}
 
+removeDirectory driver_cases
 cleanupTests

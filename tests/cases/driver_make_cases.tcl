@@ -1,13 +1,20 @@
 # ------------------------------------------------------------------------------
 # driver_make_cases.tcl  writes the synthetic driver-bench phases
 # ------------------------------------------------------------------------------
-# usage: tclsh tests/cases/driver_make_cases.tcl
+# usage: tclsh tests/cases/driver_make_cases.tcl FOLDER
+# tests/driver.test writes them into a temporary folder on each run; none is
+# committed.
 # Four 50 ns cycles on a 3.3 V supply, 0.1 ns a sample, run ends at 230 ns.
 # pha is high 10 to 30 ns of each cycle and phb 35 to 55 ns, with 1 ns
 # linear edges. Each edge of one phase puts a triangle 1 ns after it on the
 # other: a bump at its rise and a dip at its fall, sized by cycle.
 
-set here [file dirname [info script]]
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh driver_make_cases.tcl FOLDER"
+    exit 2
+}
+set here [lindex $argv 0]
+file mkdir $here
 
 proc ramp {t t0 t1 v0 v1} {
     if {$t <= $t0} { return $v0 }
