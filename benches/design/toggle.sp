@@ -40,6 +40,7 @@ xdut    vdd vddl 0 clk en vref vout ready   demand_boost
 .option klu
 .tran 0.25n 21u 0 0.25n
 .save v(vout) v(en) v(ready) v(vdd)
+.save v(xdut.pha) v(xdut.phb) v(xdut.off_h)
 .save v(xdut.xcore.input) v(xdut.xcore.a1) v(xdut.xcore.a2) v(xdut.xcore.a3) v(xdut.xcore.a4)
 .save v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4)
 .save v(xdut.xcore.mid2a) v(xdut.xcore.mid3a) v(xdut.xcore.mid4a)
