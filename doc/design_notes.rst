@@ -32,7 +32,23 @@ ss_cold (bench driver with pump_core).
 With the pump idle and vout at 9 V, the couplers put a 0.54 V bump on the low
 phase at tt, which could cancel a phase that had just started and make the
 phases ring. Each request gate now holds itself once its phase has started.
-The bump is at most 0.026 V after the fix (bench driver, three corners).
+
+The figure first given here, a bump of at most 0.026 V after the fix, was
+wrong (review D12). The bench took the low phase's maximum in a fixed 15 ns
+window after the clock edge, so it measured where the other phase's edge
+fell in that window: with the driver's schematic (gap about 1.3 ns) the edge
+came before it. The bench now takes each phase's highest level from its own
+10% fall to its next 10% rise over every cycle, with its time
+(scripts/post_driver.tcl). Rerun on the driver as it then was (30/0.5 output
+NMOS, working tree of commit bfd1a7c with spice/clock_driver.spice and
+layout/clock_driver.tcl of commit 30c4a86, core extracted), the low phase
+rises to 0.507, 0.391 and 0.706 V at tt, ss_cold and ff_hot with the
+driver's schematic and 0.406, 0.318 and 0.552 V drawn, and it falls 0.47 to
+0.59 V below ground on the other edge (12.12). The request gates hold a
+started phase, so no run cancelled one. With the 84/0.5 output NMOS of
+12.13 the bump is 0.195, 0.150 and 0.269 V with the schematic and 0.165,
+0.126 and 0.227 V drawn (`signoff sim benches/design/design.toml driver`,
+with and without --schematic, commit bfd1a7c).
 
 1.4 Time step at ss_cold
 ------------------------
@@ -365,8 +381,16 @@ substrate). On the scratch bench at tt the core reached 8.97 V in 3.23 us
 against 3.43 us with the 10 x 10 um bootstrap and no switch.
 
 The 10 x 10 um bootstrap is kept and the row stays open in signoff/pending
-with the figures of the macro as built, 0.499, 0.503 and 0.411 V at tt,
-ss_cold and ff_hot in the top bench of the CI run of commit 5975cee. The drain is a
+with the figures of the macro as built, 0.495, 0.535 and 0.408 V at tt,
+ss_cold and ff_hot in the top bench of the CI run of commit bfd1a7c (0.499,
+0.503 and 0.411 V in that of commit 5975cee, before the driver of 12.13).
+The wake-up at ss_cold in that run is 6.201 us, against 5.451 us before the
+bootstrap (CI run of commit 2152095) and 6.251 us with it (commit 5975cee),
+so the 0.8 us that review D16 names is not recovered. The toggle bench on
+the same commit (`signoff sim -j 3 --corner tt,ss_cold,ff_hot
+benches/design/design.toml toggle`, with benches/design/toggle.sp saving the
+phases, 12.13) gives 0.495, 0.535 and 0.416 V, and ready rose three times in
+each run, never early. The drain is a
 0.29 um2 p+ diffusion, and a DC sweep of that junction in the kit's pfet model
 passes 1.5 nA at 0.4 V and 13 nA at 0.5 V at 125 C (scratch deck, not
 committed), for the few nanoseconds of each falling edge in the first half
@@ -1593,11 +1617,71 @@ their rows (section 12.5).
 
 A whole `signoff run` of demand_boost.toml takes its faults check's clean
 figures from its own spec check, so there the faults check reruns only the
-faulted rows. Both configurations therefore extract the driver with its
-resistance. The design benches of benches/design/design.toml keep
-capacitance alone, to halve the time of a whole-macro design run; in the top
-bench at tt the two views give the same wake-up (3.401 us) and a ripple of
-121.2 against 114.3 mV (section 12.11).
+faulted rows. Both configurations therefore extracted the driver with its
+resistance at commit 5975cee. The design benches of benches/design/design.toml
+keep capacitance alone, to halve the time of a whole-macro design run; in the
+top bench at tt the two views give the same wake-up (3.401 us) and a ripple
+of 121.2 against 114.3 mV (section 12.11).
+
+Review D15 timed 2 us of the tt top deck with ngspice alone on one thread,
+about 9,000 points each: 153 s with the driver's resistance, 72 s on
+capacitance alone, and 11 s with the sequencer's 28 cells replaced by
+sources as well. The sequencer stays at transistor level, because it is in
+the regulation loop and its power and leakage are two rows. Since this
+landing demand_boost.toml extracts the driver on capacitance alone, and
+pump_core.toml keeps its resistance for the ramp row, where it moves the
+ramp by 0.01%. The top bench ran once with the resistance at the three
+corners, outside CI (`signoff sim -j 1 --corner C ... top` on
+build/scratch/demand_boost_rc.toml, a copy of signoff/demand_boost.toml that
+adds parasitics = "rc" to the driver, not committed; commit bfd1a7c, three
+runs at once beside five driver runs). The next table sets it beside the CI
+run of the same commit on capacitance alone (section 14), C first. The run time is that of the ngspice run alone, from its deck's
+writing to its log's last line, one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, C and RC
+     - ss_cold, C and RC
+     - ff_hot, C and RC
+   * - Regulated level, mean (V)
+     - 8.945, 8.944
+     - 8.955, 8.960
+     - 8.962, 8.962
+   * - Ripple (mV)
+     - 76.8, 76.1
+     - 70.6, 62.6
+     - 117.4, 117.7
+   * - Wake-up (us)
+     - 3.701, 3.701
+     - 6.201, 6.201
+     - 2.400, 2.400
+   * - Supply power (mW)
+     - 0.473, 0.478
+     - 0.398, 0.375
+     - 0.449, 0.453
+   * - Discharge (us)
+     - 0.702, 0.702
+     - 0.751, 0.752
+     - 0.696, 0.696
+   * - Lift drain forward bias (V)
+     - 0.495, 0.498
+     - 0.535, 0.533
+     - 0.408, 0.402
+   * - Driver output drain forward bias (V)
+     - 0.144, 0.158
+     - 0.102, 0.118
+     - 0.190, 0.203
+   * - ngspice run time (min)
+     - 7.9, 11.8
+     - 8.3, 11.9
+     - 7.0, 11.8
+
+The resistance moves the wake-up by nothing, the level by at most 5 mV and
+the ripple at ss_cold by 8 mV, where a burst's step count decides it
+(12.11), and costs half as much time again. The CI run on capacitance alone
+took 16.9 min on 8 cores (section 14).
 
 12.5 Planted faults
 -------------------
@@ -1743,7 +1827,8 @@ the extracted blocks (`signoff sim -j 2 benches/design/design.toml BENCH
 --corner` with the thirteen crossings, working tree of commit f67e3ac,
 whose layouts are those of 5975cee; the driver with capacitance alone, the
 core extracted). Every run ended without error, and the next table gives
-their figures.
+their figures. A column for the bump on the low phase is removed: it was
+taken in a fixed window and was wrong (review D12, below).
 
 .. list-table::
    :header-rows: 1
@@ -1753,102 +1838,343 @@ their figures.
      - shifter: VDD leakage (nA)
      - driver: gap (ns)
      - driver: shortest phase pulse (ns)
-     - driver: bump on the low phase (V)
    * - ss_3v0_hot
      - 1.56, 0.68
      - 0.36
      - 5.77
      - 5.68
-     - 0.39
    * - ss_3v0_cold_rlow_chigh
      - 1.31, 0.80
      - 0.01
      - 4.88
      - 7.39
-     - 0.38
    * - ff_3v0_hot
      - 1.25, 0.56
      - 1.70
      - 4.29
      - 7.12
-     - 0.41
    * - ff_3v6_hot_rhigh_clow
      - 0.95, 0.42
      - 2.02
      - 3.20
      - 8.37
-     - 0.12
    * - ff_3v6_cold
      - 0.77, 0.48
      - 0.02
      - 2.48
      - 9.58
-     - 0.01
    * - sf_3v6_1v62_cold
      - 1.01, 0.80
      - 0.02
      - 3.12
      - 9.35
-     - 0.06
    * - sf_3v6_1v62_hot
      - 1.20, 0.66
      - 4.13
      - 3.76
      - 7.97
-     - 0.47
    * - sf_3v0_1v98_cold
      - 1.02, 0.52
      - 0.01
      - 4.03
      - 8.06
-     - 0.15
    * - sf_3v0_1v98_hot
      - 1.23, 0.47
      - 3.49
      - 4.81
      - 6.48
-     - 0.36
    * - fs_3v6_1v62_cold
      - 1.12, 0.75
      - 0.01
      - 3.16
      - 9.12
-     - 0.07
    * - fs_3v6_1v62_hot
      - 1.31, 0.65
      - 0.22
      - 3.86
      - 7.69
-     - 0.55
    * - fs_3v0_1v98_cold
      - 1.03, 0.48
      - 0.01
      - 3.93
      - 7.97
-     - 0.17
    * - fs_3v0_1v98_hot
      - 1.25, 0.43
      - 0.19
      - 4.78
      - 6.31
-     - 0.44
 
 Against the schematic figures of section 7.1 the shifter is 0.2 to 0.5 ns
 slower on its rise and the non-overlap gap 0.9 to 2.0 ns wider, from the
-wiring that extraction adds. The bump that the couplers put on the low phase
-rises to 0.36 to 0.55 V at the hot crossings (0.01 to 0.17 V cold), against
-at most 0.026 V with the driver's schematic at the three corners (1.3). The
-request gates hold a started phase (1.3), so the bump cannot cancel it, and
-every top run of the drawn driver regulated and every ramp met its row. It
-was not traced further; the output NMOS's drain wiring is the first place to
-look.
+wiring that extraction adds.
+
+This section first gave a bump on the low phase of 0.36 to 0.55 V at the hot
+crossings and 0.01 to 0.17 V cold, and put it down to the output NMOS's drain
+wiring. Both were wrong (review D12). The bench took the maximum in a fixed
+15 ns window after the clock edge, so the figure followed the non-overlap
+gap: where the gap was wide, the other phase's rising edge fell inside the
+window, and the table sorted by gap, not by temperature. The driver bench now
+takes each phase's highest level from its own 10% fall to its next 10% rise
+over every cycle, and its lowest and highest levels over the whole run
+(scripts/post_driver.tcl). The next table gives that driver (30/0.5 output
+NMOS) rerun with it at the three corners and the thirteen crossings, drawn
+and as its schematic, in a working tree of commit bfd1a7c holding
+spice/clock_driver.spice and layout/clock_driver.tcl of commit 30c4a86
+(`signoff sim benches/design/design.toml driver`, with and without
+--schematic, core extracted). Each voltage pair is the lowest level of either
+phase below ground over the run, then the highest level of either phase
+while low; the last column is the schematic's gap and shortest phase pulse,
+which have no wire loads (the drawn gap and pulse agree with the table above
+within 0.01 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - drawn: below ground, high while low (V)
+     - schematic: below ground, high while low (V)
+     - schematic: gap, shortest pulse (ns)
+   * - tt
+     - 0.387, 0.406
+     - 0.472, 0.507
+     - 1.30, 10.15
+   * - ss_cold
+     - 0.300, 0.318
+     - 0.376, 0.391
+     - 1.83, 9.97
+   * - ff_hot
+     - 0.475, 0.552
+     - 0.589, 0.706
+     - 0.96, 10.00
+   * - ss_3v0_hot
+     - 0.373, 0.401
+     - 0.460, 0.492
+     - 1.93, 8.83
+   * - ss_3v0_cold_rlow_chigh
+     - 0.331, 0.379
+     - 0.404, 0.472
+     - 1.74, 9.82
+   * - ff_3v0_hot
+     - 0.376, 0.408
+     - 0.461, 0.531
+     - 1.39, 9.54
+   * - ff_3v6_hot_rhigh_clow
+     - 0.443, 0.496
+     - 0.547, 0.644
+     - 1.08, 10.19
+   * - ff_3v6_cold
+     - 0.406, 0.442
+     - 0.495, 0.552
+     - 0.85, 10.91
+   * - sf_3v6_1v62_cold
+     - 0.394, 0.412
+     - 0.476, 0.513
+     - 1.14, 10.76
+   * - sf_3v6_1v62_hot
+     - 0.462, 0.472
+     - 0.573, 0.611
+     - 1.32, 9.91
+   * - sf_3v0_1v98_cold
+     - 0.322, 0.329
+     - 0.371, 0.414
+     - 1.46, 10.21
+   * - sf_3v0_1v98_hot
+     - 0.372, 0.375
+     - 0.458, 0.476
+     - 1.64, 9.27
+   * - fs_3v6_1v62_cold
+     - 0.408, 0.463
+     - 0.502, 0.577
+     - 1.11, 10.62
+   * - fs_3v6_1v62_hot
+     - 0.461, 0.550
+     - 0.577, 0.695
+     - 1.23, 9.71
+   * - fs_3v0_1v98_cold
+     - 0.327, 0.377
+     - 0.398, 0.464
+     - 1.36, 10.18
+   * - fs_3v0_1v98_hot
+     - 0.377, 0.442
+     - 0.469, 0.561
+     - 1.48, 9.18
+
+The kick grows with VDD and mostly with temperature: 0.32 to 0.55 V up and
+0.30 to 0.48 V down drawn, 0.39 to 0.71 V up and 0.37 to 0.59 V down as the
+schematic. The schematic's edges are the faster (fall 0.87 against 0.95 ns
+at tt), which may explain its larger kick; the two were not separated by a
+run. Each edge of one
+phase drives the pump's current through the couplers and the stage
+capacitance into the other phase, and its output NMOS (30/0.5, about 85 ohm
+against 5.6 to 6.2 mA peaks in the driver's vss, review D13) is what holds
+it. Below ground, that NMOS's drain is forward-biased into the substrate on
+every edge. Section 12.13 gives the repair.
+
+12.13 Phases held above ground (review D13)
+-------------------------------------------
+
+Each edge of one phase drives the pump's current through the couplers into
+the other phase, which its output NMOS holds low. With a 30/0.5 device
+(about 85 ohm against 5.6 to 6.2 mA peaks in the driver's vss) the held
+phase fell 0.30 to 0.48 V below ground on the drawn driver (12.12), and the
+NMOS's drain, 4.35 um2 of n+ in the substrate beside the VDD wells, was
+forward-biased on every edge at 20 MHz. No bench printed it.
+
+The driver now holds each output drain within 0.3 V of forward bias.
+
+- The output NMOS is 84/0.5, 14 fingers of 6 um (spice/clock_driver.spice),
+  about a third of the resistance. The second buffer's PMOS is 3/0.5
+  (10/0.5 before), so the wider gate turns on slowly and the phase's fall
+  stays near 1.1 ns at ff_hot, and its NMOS is 7/0.5 (5/0.5) so that the
+  phase's rise keeps its pace with the larger gate load.
+- Each output NMOS lies in an n-tap ring on vdd, 1.2 um of n-well 1 um
+  outside its substrate guard ring (layout/clock_driver.tcl, proc nring in
+  layout/paint.tcl), which collects what its drain still injects.
+- The driver grew from 435.1 x 42.1 um to 453.2 x 44.4 um (18,319 to
+  20,122 um2, bounding boxes of the two GDS files), and `make drc lvs`
+  signed it off clean at commit c761895.
+- The driver bench prints each phase's lowest and highest level over the run
+  and its highest level while low, each with its time, and the top and
+  toggle benches' junction report adds both output NMOS drains below vss and
+  both output PMOS drains above vdd, by name (benches/junctions.inc, class
+  driver).
+
+The next table gives the driver bench at the three corners and the thirteen
+crossings (`signoff sim benches/design/design.toml driver`, with and without
+--schematic, commit bfd1a7c, core extracted, driver on capacitance alone).
+Each voltage pair is the lowest level of either phase below ground, then the
+highest level of either phase while low. The supply charge is VDD's charge a
+cycle, over four cycles from 699.5 ns, for the drawn driver before (rerun of
+12.12) and after.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - drawn: below ground, high while low (V)
+     - schematic: below ground, high while low (V)
+     - gap, drawn and schematic (ns)
+     - supply charge, before and after (pC)
+   * - tt
+     - 0.143, 0.165
+     - 0.164, 0.195
+     - 3.91, 1.56
+     - 30.5, 34.2
+   * - ss_cold
+     - 0.104, 0.126
+     - 0.119, 0.150
+     - 4.89, 1.93
+     - 24.3, 26.0
+   * - ff_hot
+     - 0.191, 0.227
+     - 0.222, 0.269
+     - 3.35, 1.35
+     - 37.2, 43.9
+   * - ss_3v0_hot
+     - 0.140, 0.161
+     - 0.165, 0.183
+     - 5.98, 2.36
+     - 27.5, 30.6
+   * - ss_3v0_cold_rlow_chigh
+     - 0.121, 0.149
+     - 0.136, 0.174
+     - 4.89, 1.92
+     - 28.9, 30.6
+   * - ff_3v0_hot
+     - 0.142, 0.169
+     - 0.167, 0.195
+     - 4.51, 1.79
+     - 28.3, 32.6
+   * - ff_3v6_hot_rhigh_clow
+     - 0.166, 0.188
+     - 0.192, 0.242
+     - 3.38, 1.38
+     - 31.4, 38.3
+   * - ff_3v6_cold
+     - 0.154, 0.168
+     - 0.175, 0.202
+     - 2.58, 1.04
+     - 33.4, 38.5
+   * - sf_3v6_1v62_cold
+     - 0.146, 0.161
+     - 0.168, 0.191
+     - 3.17, 1.30
+     - 33.2, 37.7
+   * - sf_3v6_1v62_hot
+     - 0.172, 0.198
+     - 0.203, 0.228
+     - 3.93, 1.60
+     - 33.9, 40.3
+   * - sf_3v0_1v98_cold
+     - 0.108, 0.127
+     - 0.126, 0.156
+     - 4.01, 1.57
+     - 27.0, 29.4
+   * - sf_3v0_1v98_hot
+     - 0.135, 0.151
+     - 0.159, 0.177
+     - 4.96, 1.95
+     - 27.7, 31.7
+   * - fs_3v6_1v62_cold
+     - 0.158, 0.178
+     - 0.178, 0.210
+     - 3.27, 1.33
+     - 33.0, 37.1
+   * - fs_3v6_1v62_hot
+     - 0.183, 0.228
+     - 0.213, 0.257
+     - 4.14, 1.68
+     - 34.0, 39.8
+   * - fs_3v0_1v98_cold
+     - 0.120, 0.150
+     - 0.137, 0.175
+     - 3.98, 1.57
+     - 26.9, 28.8
+   * - fs_3v0_1v98_hot
+     - 0.147, 0.177
+     - 0.172, 0.206
+     - 5.09, 1.99
+     - 28.1, 31.5
+
+Below ground the worst is 0.191 V drawn and 0.222 V as the schematic, both
+at ff_hot, against 0.475 and 0.589 V before; above vdd the phases stay
+within 0.020 V drawn and 0.023 V as the schematic. The high level while low,
+which the request gates ride through (1.3), fell from 0.32 to 0.55 V to 0.13
+to 0.23 V drawn. The gap widened by at most 0.31 ns (4.78 to 5.09 ns at
+fs_3v0_1v98_hot).
+
+The supply charge a cycle rose by 12% at tt (30.5 to 34.2 pC), 7% at
+ss_cold and 18% at ff_hot (37.2 to 43.9 pC). The two wider output gates
+take about 0.5 pC of it at 3.3 V (54 um of extra width each at 0.5 um, and
+3.0 fF/um2 from the kit's 11.6 nm oxide; arithmetic, not simulated). The
+rest is likely current through both output devices while the slower second
+stage turns them over; the shares were not separated by a run.
+The macro's supply power in the top bench is in section 14.
+
+The top bench's junction report, through the whole macro, puts the
+driver's output drains at 0.144, 0.102 and 0.190 V forward at tt, ss_cold
+and ff_hot in the CI run of commit bfd1a7c (driver on capacitance alone),
+and at 0.158, 0.118 and 0.203 V with the driver's wire resistance (12.4).
+
+The toggle bench includes the same junction report, but its first run after
+the change failed at every corner: ngspice could not read v(xdut.pha),
+because the deck saved only the core's nodes. It now saves the phases and
+off_h, and gives the driver's drains 0.144, 0.102 and 0.190 V forward at tt,
+ss_cold and ff_hot (working tree of commit bfd1a7c with that fix), the top
+bench's figures within 0.001 V.
+
+Section 12.2's current table and via counts are for the 30/0.5 output NMOS
+(layout of commit 45d0d62). The 84/0.5 device has seven drain stripes
+against three, of 6 um against 5, built the same way, so more cuts on each
+plate; they were not recounted.
 
 13. Figures against the previous landing
 ========================================
 
-The README's table comes from the CI run of commit 5975cee (`.ci/run` on a
-clean clone, every drawn block extracted, the driver with its wire
-resistance, the stacked sink, the comparator of 3.7). Against the table in
+The README of commit 30c4a86 took its table from the CI run of commit
+5975cee (`.ci/run` on a clean clone, every drawn block extracted, the
+driver with its wire resistance, the stacked sink, the comparator of 3.7).
+Against the table in
 the README of commit 7ef7985 (core extracted, other blocks schematics, the
 5 V mirror as sink) the level, the extremes and their 3-sigma goals, the
 discharge, the device voltage and the power-down current moved by at most
@@ -1893,3 +2219,44 @@ resistor network takes most of the difference (12.4). The whole CI run took 31.6
 the 30 minutes it aims at, of which the spec check of demand_boost took
 19.6 min and its faults check 6.3 min.
 
+
+14. Figures against commit 30c4a86
+==================================
+
+The README's table now comes from the CI run of commit bfd1a7c (`.ci/run` on
+a clean clone with an empty HOME, 2026-12-25, 16.9 min on 8 cores, 167
+passed, 0 failed, SIGNOFF PASS for both configurations): the driver of
+12.13, extracted on capacitance alone in demand_boost.toml (12.4), and the
+core with its lift n-wells on the lift nodes and the 10 x 10 um bootstrap
+(2.10). Against the table in the README of commit 30c4a86 (CI run of commit
+5975cee) the level, the extremes and their 3-sigma goals, the trip, the
+wake-up at tt and ff_hot, the discharge, the device voltage, the sink, the
+power-down current, the model's wake-up and the core's ramp moved by at most
+0.2%. The ripple moved from 76.3, 69.3 and 117.5 mV to 76.8, 70.6 and
+117.4 mV, the lift drain from 0.499, 0.503 and 0.411 V to 0.495, 0.535 and
+0.408 V at tt, ss_cold and ff_hot, and the wake-up at ss_cold from 6.251 to
+6.201 us (5.451 us in the run of commit 2152095, before the bootstrap of
+2.10). One row moved by more than 10%.
+
+- Supply power at tt, 0.396 to 0.473 mW (+19.5%). Between the two commits
+  the circuit differs in the driver alone (spice/pump_stage.spice changed
+  in its comments only), and the top bench with the driver's resistance
+  gives 0.478 mW on commit bfd1a7c (12.4), so the change of view accounts
+  for at most 0.005 mW. The driver's VDD charge a cycle rose by 3.7 pC at
+  tt (12.13), 0.245 mW at 20 MHz and 3.3 V while the pump runs, and the
+  0.077 mW matches it if the pump runs about a third of the regulation
+  window. That share was not measured, since the top bench does not write
+  the phases. The row's limit is 1 mW.
+
+The driver's output drains, a new printed row, are 0.144, 0.102 and 0.190 V
+forward at tt, ss_cold and ff_hot. The lift row stays open in
+signoff/pending with the figures above (2.10).
+
+The top bench's ngspice run took 7.9, 8.3 and 7.0 min at tt, ss_cold and
+ff_hot in that run, against 17.6, 19.2 and 14.8 min with the driver's
+resistance in the CI run of commit 5975cee, each from its deck's writing to
+its log's last line, one thread each, with signoff running the runs of each
+check side by side on the eight cores. The spec check of demand_boost took
+8.4 min and its faults check 2.8 min (19.6 and 6.3 min before), and
+pump_core's spec and faults checks 2.1 and 3.2 min. The whole CI run took
+16.9 min against the 20 minutes it aims at.

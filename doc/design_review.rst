@@ -9,8 +9,10 @@ The plan was reviewed against the specification before design work by
 reviewers who had no part in it, working by reading and arithmetic with the
 kit's model files. A second review added two cases (S1 and S2), a review
 of the first whole circuit (commit becf3a7) five more (D1 to D5), a review of
-the drawn core and the model six more (D6 to D11), and a review of the plan
-for the drawn blocks five more (P1 to P5). Each finding
+the drawn core and the model six more (D6 to D11), a review of the plan
+for the drawn blocks five more (P1 to P5), and a review of the landing with
+the drawn driver and the repaired core (commit 5975cee) six more (D12 to
+D17). Each finding
 is listed with its failing case, its severity, the fix in the design and the
 test or run that covers it. The last column says whether that test or run has
 been made and where its result stands.
@@ -289,6 +291,79 @@ The table below holds every finding.
        corner and crossing; bench cmp_noise, commit 544eb94: 149 uV rms
        (tt) and 205 uV rms (sf_3v6_1v62_hot) at fb, at least 13.8 times
        below the hysteresis (design notes 3.7).
+   * - D12
+     - The driver bench's bump on the low phase is taken in a fixed 15 ns
+       window after the clock edge, so it follows the non-overlap gap:
+       0.55 V drawn, 0.019 V as the schematic, where the kick is 0.59 to
+       0.62 V. Design notes 1.3 and 12.12 rest on it.
+     - A stated figure and its cause are false
+     - Each phase's highest level while low, from its own 10% fall to its
+       next 10% rise over every cycle, with its time
+       (scripts/post_driver.tcl, tests/driver.test); notes 1.3 and 12.12
+       corrected.
+     - Run. Bench driver at the three corners and the thirteen crossings,
+       drawn and schematic, on the driver of commit 30c4a86 and on the
+       present one (commit bfd1a7c): 0.32 to 0.55 V drawn and 0.39 to
+       0.71 V as the schematic before, 0.13 to 0.23 V and 0.15 to 0.27 V
+       after (design notes 12.12, 12.13).
+   * - D13
+     - The held-low phase goes 0.30 to 0.48 V below ground on every edge of
+       the other phase (drawn driver), forward-biasing the output NMOS
+       drain into the substrate at 20 MHz; no bench prints it.
+     - Silicon risk
+     - Output NMOS 84/0.5 in 14 fingers, a slower second stage, and an
+       n-tap ring on vdd around each output NMOS; the driver and top
+       benches print each phase's extremes, and the junction report adds
+       the driver's output drains.
+     - Run. Bench driver, commit bfd1a7c: at most 0.191 V below ground
+       drawn and 0.222 V as the schematic over the three corners and the
+       thirteen crossings (0.475 and 0.589 V before). Top bench junction
+       report, CI run of commit bfd1a7c: driver drains 0.144, 0.102 and
+       0.190 V at tt, ss_cold and ff_hot. make drc and make lvs clean at
+       commit c761895 and in the same CI run (design notes 12.13).
+   * - D14
+     - The drawn blocks' schematics carry no wire loads, and the datasheet's
+       schematic column and make sim's tags do not say which blocks are
+       extracted.
+     - Minor
+     - The datasheet says which schematics carry no wire loads, its column
+       headers name the blocks extracted, and make sim tags each block as
+       its netlist was read.
+     - Run. tests/sim.test (make sim's tags, with the comparator's and
+       divider's own shifters as schematics); doc/datasheet.rst of the CI
+       run of commit bfd1a7c.
+   * - D15
+     - A macro run costs 17 ms a time point, half of it the driver's supply
+       mesh; CI 29.5 min on 8 cores.
+     - Blocks later runs
+     - demand_boost extracts the driver on capacitance alone, pump_core
+       keeps its resistance for the ramp row; the top bench run once with
+       resistance at the three corners beside it; the sequencer stays at
+       transistor level.
+     - Run. Top bench, C against RC at the three corners (design notes
+       12.4): 7.9, 8.3 and 7.0 min on capacitance in the CI run of commit
+       bfd1a7c against 11.8 to 11.9 min with resistance; that CI run took
+       16.9 min on 8 cores, against 31.6 min before (design notes 14).
+   * - D16
+     - The 10 x 10 um bootstrap costs 0.8 us of wake-up at ss_cold and
+       leaves the lift drain at 0.49 V.
+     - Margin
+     - A well switch between the lift node and the stage input, then
+       between the lift node and the gate, drawn at commit dd09c1a; it did
+       worse on the extracted core, so the bootstrap stays.
+     - Open. Fourth attempt in design notes 2.10; the row
+       review:lift_junction stays in signoff/pending with 0.495, 0.535 and
+       0.408 V at tt, ss_cold and ff_hot (CI run of commit bfd1a7c), and
+       the wake-up at ss_cold is 6.201 us against 5.451 us (commit 2152095)
+       and 6.251 us (commit 5975cee). Toggle bench, commit bfd1a7c with
+       the phases saved: 0.495, 0.535 and 0.416 V, ready rising three
+       times in each run, never early.
+   * - D17
+     - The ripple's worst trip phase is two pump steps, whatever the
+       comparator: 117.6 mV at ff_hot against the 100 mV stretch row.
+     - Misses the stretch row at ff_hot
+     - Taken up in issue 16.
+     - Not built yet; issue 16.
    * - P1
      - Once the driver is drawn, the faults that patch its schematic reach
        no simulation.

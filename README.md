@@ -32,60 +32,64 @@ every corner in three columns (model, all blocks as schematics, sign-off with
 the drawn blocks extracted), the goals, the crossing table, the model's
 fitted parameters, 1,000 write bursts on the model, the planted faults with
 what caught them, and the plots. The table below is the sign-off column of
-the CI run of commit 5975cee (`.ci/run` on a clean clone with an empty HOME,
-2026-12-25, 31.6 minutes on 8 cores, 145 passed, 0 failed, SIGNOFF PASS for
+the CI run of commit bfd1a7c (`.ci/run` on a clean clone with an empty HOME,
+2026-12-25, 16.9 minutes on 8 cores, 167 passed, 0 failed, SIGNOFF PASS for
 both configurations), and the datasheet and its plots were written by `make
 datasheet` in that clone from the same sign-off reports. Its top and idle
-benches simulate the pump core, the clock driver (with wire resistance) and
-the driver's three level shifters as Magic extracts them, and the
+benches simulate the pump core, the clock driver (with capacitance alone)
+and the driver's three level shifters as Magic extracts them, and the
 comparator and divider, with their own level shifters, and the sequencer's
-cells as schematics, because they are not drawn yet. All figures are from
+cells as schematics, because they are not drawn yet. The core's ramp row
+(pump_core) takes the driver with its wire resistance. All figures are from
 ngspice but the model's, which is Icarus. The limits are the
 specification's.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Regulated level, mean (V) | 8.64 to 9.36 | 8.945 | 8.955 | 8.963 | top |
-| Lowest output while regulating (V) | at least 8.64 | 8.906 | 8.920 | 8.903 | top |
-| Highest output while regulating (V) | at most 9.36 | 8.982 | 8.989 | 9.020 | top |
+| Regulated level, mean (V) | 8.64 to 9.36 | 8.945 | 8.955 | 8.962 | top |
+| Lowest output while regulating (V) | at least 8.64 | 8.906 | 8.919 | 8.903 | top |
+| Highest output while regulating (V) | at most 9.36 | 8.982 | 8.990 | 9.020 | top |
 | Lowest and highest output with 3 sigma of trip (V) | 8.64 to 9.36 | 8.839, 9.084 | | | top, trip |
-| Wake-up to 2% with ready high (us) | at most 10 (stretch 5 at tt) | 3.701 | 6.251 | 2.400 | top |
-| Ripple peak-to-peak (mV) | at most 200 (stretch 100) | 76.3 | 69.3 | 117.5 | top |
-| Supply power while regulating (mW) | at most 1.0 at tt | 0.396 | | | top |
-| Disable to output below 3.6 V (us) | at most 5 | 0.701 | 0.747 | 0.694 | top |
-| Worst device voltage (% of rating, printed) | 100 | 93.0 | 93.8 | 92.2 | top |
+| Wake-up to 2% with ready high (us) | at most 10 (stretch 5 at tt) | 3.701 | 6.201 | 2.400 | top |
+| Ripple peak-to-peak (mV) | at most 200 (stretch 100) | 76.8 | 70.6 | 117.4 | top |
+| Supply power while regulating (mW) | at most 1.0 at tt | 0.473 | | | top |
+| Disable to output below 3.6 V (us) | at most 5 | 0.702 | 0.751 | 0.696 | top |
+| Worst device voltage (% of rating, printed) | 100 | 93.1 | 93.9 | 92.2 | top |
 | Sink current while regulating (uA, printed) | 5, the load | 5.021 | 5.014 | 5.033 | top |
-| Largest lift drain forward bias (V, printed) | 0.3 (review D7) | 0.499 | 0.503 | 0.411 | top |
-| Power-down current, both supplies (uA) | at most 2 at ff_hot | | | 0.496 | idle |
+| Largest lift drain forward bias (V, printed) | 0.3 (review D7) | 0.495 | 0.535 | 0.408 | top |
+| Largest driver output drain forward bias (V, printed) | 0.3 (review D13) | 0.144 | 0.102 | 0.190 | top |
+| Power-down current, both supplies (uA) | at most 2 at ff_hot | | | 0.498 | idle |
 | Trip level, 3 sigma of 30 samples (V) | 8.64 to 9.36 | 8.888 to 9.016 | | | trip |
 | Trip level, sigma of 30 samples (mV) | widens the window | 21.3 | | | trip |
 | Model wake-up (us), and its error against the top bench | at most 10; error at most 10% | 3.751, 1.4% | | | model (Icarus, fitted on the extracted blocks) |
 | Failed checks of the sequencer bench | 0 | 0 | | | logic (Icarus, RTL and netlist) |
 | Unknown sequencer outputs after reset | 0 | 0 | | | logic (Icarus, RTL and netlist) |
 | Flow: routing and DRC violations; setup, hold slack (ns) | 0; at least 0 | 0; 3.227, 0.1545 | | | flow (OpenROAD, ss and ff, 5% derate) |
-| Core ramp through the driver (us), pump_core | at most 6.2 | 3.309 | 5.586 | 2.108 | pump_ramp |
+| Core ramp through the driver (us), pump_core | at most 6.2 | 3.310 | 5.586 | 2.109 | pump_ramp |
 
-Against the previous landing (the README of commit 7ef7985) four rows moved
-by more than 10%, each explained in design notes 13. The load is now the
-specification's: the stacked sink of design notes 4.3 takes 5.0 uA while
-regulating, where the earlier 5 V mirror took about 13 uA at 9 V. With that
-lighter load the supply power fell from 0.497 to 0.396 mW. The larger
-bootstrap capacitors of review D7 load the pump's nodes, so the wake-up at
-ss_cold rose from 5.451 to 6.251 us and the core's ramp from 4.933 to
-5.586 us. The trip sigma moved from 26.1 to 21.3 mV with the comparator of
-design notes 3.7, whose hysteresis now holds 2.1 to 3.2 mV at fb at every
-crossing, and the ripple at ss_cold from 77.6 to 69.3 mV.
+Against the previous landing (the README of commit 30c4a86, CI run of
+commit 5975cee) one row moved by more than 10%, explained in design notes
+14: the supply power at tt, from 0.396 to 0.473 mW. The clock driver's
+output NMOS is now 84/0.5 in an n-tap ring on vdd, which holds each phase
+within 0.20 V of ground where it fell 0.30 to 0.48 V below it (review D13,
+design notes 12.13), and its VDD charge a cycle rose by 7 to 18%. Every
+other row moved by at most 2%, but the lift drain at ss_cold (0.503 to
+0.535 V, +6%). The wake-up at ss_cold is 6.201 us, against 5.451 us before
+the bootstrap of review D7 and 6.251 us with it. The top bench's ngspice
+run took 7.9, 8.3 and 7.0 minutes at tt, ss_cold and ff_hot, against 17.6,
+19.2 and 14.8 with the driver's wire resistance, and the whole CI run 16.9
+minutes against 31.6.
 
 One item stays open in `signoff/pending`: the lift PMOS drains still
-forward-bias their n-wells by up to 0.50 V in the first half microsecond of
-each ramp, against the 0.3 V that review D7 asks (three attempts in design
-notes 2.10). The stretch ripple row (100 mV) is missed at ff_hot, as before,
-and gates nothing. The five
-planted faults are caught: a sequencer flop without its reset (reset test),
-phase a's output PMOS on vddl in the driver's layout (ramp row), both phase
-buffers on vddl in the driver's layout (the model's wake-up row, through the
-fit), the shifters' outputs swapped in the driver's layout (LVS) and the
-input header drawn a quarter wide (LVS).
+forward-bias their n-wells by up to 0.535 V in the first half microsecond of
+each ramp, against the 0.3 V that review D7 asks (four attempts in design
+notes 2.10, the last a drawn well switch). The stretch ripple row (100 mV)
+is missed at ff_hot, as before, and gates nothing; issue 16 takes it up. The
+five planted faults are caught: a sequencer flop without its reset (reset
+test), phase a's output PMOS on vddl in the driver's layout (ramp row), both
+phase buffers on vddl in the driver's layout (the model's wake-up row,
+through the fit), the shifters' outputs swapped in the driver's layout (LVS)
+and the input header drawn a quarter wide (LVS).
 
 ## 2. Use
 
@@ -164,7 +168,7 @@ The table below lists where things are.
 | model/ | the real-number model of the macro |
 | tb/ | the sequencer's reset test and self-checking bench, the model's top and burst benches |
 | flow/ | the OpenROAD flow's configuration, constraints and driver |
-| benches/ | sign-off benches (top, trip, idle, pump_ramp, model fit), the load and its stacked sink, the core's junction checks (typed out by junctions.tcl), and design benches |
+| benches/ | sign-off benches (top, trip, idle, pump_ramp, model fit), the load and its stacked sink, the junction checks of the core and the driver's output drains (typed out by junctions.tcl), and design benches |
 | scripts/ | Tcl: synthesis, netlist writer, measurements, fit, bursts, plots, datasheet, test driver |
 | tests/ | tcltest tests, their cases, planted faults |
 | signoff/ | locked limits copy, configurations, pending list |
