@@ -22,11 +22,13 @@ header and discharges the output through 10 kOhm and a stacked switch.
 The pump core, the clock driver and its three level shifters are drawn
 (``layout/pump_core.tcl``, ``layout/clock_driver.tcl``,
 ``layout/level_shifter.tcl``), and their extracted netlists are what the
-sign-off benches simulate, the driver's with wire resistance. The comparator
-and divider, with their own level shifters, and the sequencer's cells are
-schematics.
+sign-off benches simulate. The macro's benches take every extraction with
+capacitance alone, and the core's ramp row takes the driver with its wire
+resistance too. The comparator and divider, with their own level shifters,
+are schematics with estimated wire loads, and the sequencer is its kit cells
+at transistor level.
 
-Figures in this datasheet come from: make datasheet at commit 5975cee, 2026-12-25. The sign-off verdicts of that
+Figures in this datasheet come from: make datasheet at commit bfd1a7c, 2026-12-25. The sign-off verdicts of that
 run are SIGNOFF PASS for demand_boost and SIGNOFF PASS for pump_core, and ``signoff/pending`` lists what is still open.
 
 2. Ports
@@ -114,15 +116,18 @@ in three columns:
 - The model column is the real-number model in Icarus, fitted at that corner
   (section 6), on the rows of the top bench and the model's own wake-up row.
 - The schematic column is ngspice on the top and idle benches with every
-  block as its schematic. The drawn blocks' schematics hold only their drawn
-  devices, the netlists that LVS compares, so this column lacks the wire,
-  MIM bottom-plate and well capacitance that their extraction carries
-  (design notes 8).
+  block as its schematic. The schematics of the drawn blocks (pump core,
+  clock driver, level shifter) hold only their drawn devices, the netlists
+  that LVS compares, so this column carries no wire loads for them and lacks
+  the wire, MIM bottom-plate and well capacitance that their extraction
+  carries (design notes 8). The comparator and divider keep their estimated
+  wire loads.
 - The sign-off column is the sign-off run. Its ngspice benches simulate the
-  pump core, the clock driver and the driver's level shifters as Magic
-  extracts them wherever a bench holds them (top, idle, model fit), and every
-  other block as its schematic. Rows of the logic bench and the flow run at no
-  transistor corner.
+  pump core, the clock driver and the driver's three level shifters as Magic
+  extracts them, with capacitance alone, wherever a bench holds them (top,
+  idle, model fit). The comparator, the divider, their own level shifters
+  and the sequencer's cells are schematics. Rows of the logic bench and the
+  flow run at no transistor corner.
 
 An empty cell was not simulated for that view. tt is 3.3 V and 27 C, ss_cold is 3.0 V and -40 C
 with high resistors and low capacitors, ff_hot is 3.6 V and 125 C with low
@@ -136,8 +141,8 @@ resistors and high capacitors.
      - Unit
      - Corner
      - Model
-     - Schematic, all blocks
-     - Sign-off, core extracted
+     - Schematic, every block, drawn ones without wire loads
+     - Sign-off, pump core, clock driver and its level shifters extracted
    * - Regulated level, mean over 5 us of regulation, typical
      - at least 8.64, at most 9.36
      - V
@@ -157,15 +162,15 @@ resistors and high capacitors.
      - V
      - ss_cold
      - 8.957
-     - 8.961
+     - 8.958
      - 8.955
    * - Regulated level, mean over 5 us of regulation, every corner
      - at least 8.64, at most 9.36
      - V
      - ff_hot
      - 8.955
-     - 8.964
-     - 8.963
+     - 8.967
+     - 8.962
    * - Lowest output while regulating
      - at least 8.64
      - V
@@ -178,35 +183,35 @@ resistors and high capacitors.
      - V
      - ss_cold
      - 8.932
-     - 8.925
-     - 8.920
+     - 8.919
+     - 8.919
    * - Lowest output while regulating
      - at least 8.64
      - V
      - ff_hot
      - 8.912
-     - 8.906
+     - 8.907
      - 8.903
    * - Highest output while regulating
      - at most 9.36
      - V
      - tt
      - 8.979
-     - 8.994
+     - 8.995
      - 8.982
    * - Highest output while regulating
      - at most 9.36
      - V
      - ss_cold
-     - 8.981
+     - 8.982
      - 8.996
-     - 8.989
+     - 8.990
    * - Highest output while regulating
      - at most 9.36
      - V
      - ff_hot
-     - 8.998
-     - 9.025
+     - 8.997
+     - 9.026
      - 9.020
    * - Comparator trip level referred to the output, mean +- 3 sigma of mismatch
      - at least 8.64, at most 9.36
@@ -240,14 +245,14 @@ resistors and high capacitors.
      - at most 10
      - us
      - ss_cold
-     - 6.351
+     - 6.301
      - 5.451
-     - 6.251
+     - 6.201
    * - Enable to within 2% of the settled level with ready high
      - at most 10
      - us
      - ff_hot
-     - 2.401
+     - 2.450
      - 2.400
      - 2.400
    * - Wake-up at typical, stretch
@@ -261,100 +266,100 @@ resistors and high capacitors.
      - at most 200
      - mV
      - tt
-     - 59.23
-     - 83.00
-     - 76.27
+     - 59.60
+     - 83.06
+     - 76.76
    * - Output ripple peak-to-peak while regulating
      - at most 200
      - mV
      - ss_cold
-     - 49.57
-     - 71.26
-     - 69.35
+     - 49.83
+     - 77.52
+     - 70.58
    * - Output ripple peak-to-peak while regulating
      - at most 200
      - mV
      - ff_hot
-     - 85.04
-     - 119.5
-     - 117.5
+     - 84.88
+     - 118.9
+     - 117.4
    * - Output ripple peak-to-peak while regulating, stretch
      - at most 100, stretch, gates nothing
      - mV
      - tt
-     - 59.23
-     - 83.00
-     - 76.27
+     - 59.60
+     - 83.06
+     - 76.76
    * - Output ripple peak-to-peak while regulating, stretch
      - at most 100, stretch, gates nothing
      - mV
      - ss_cold
-     - 49.57
-     - 71.26
-     - 69.35
+     - 49.83
+     - 77.52
+     - 70.58
    * - Output ripple peak-to-peak while regulating, stretch
      - at most 100, stretch, gates nothing
      - mV
      - ff_hot
-     - 85.04
-     - 119.5
-     - 117.5
+     - 84.88
+     - 118.9
+     - 117.4
    * - Power from both supplies, averaged over 5 us of regulation
      - at most 1.0
      - mW
      - tt
-     - 0.2822
-     - 0.2878
-     - 0.3960
+     - 0.3237
+     - 0.3265
+     - 0.4734
    * - Current from both supplies while disabled, after a run and its discharge
      - at most 2.0
      - uA
      - ff_hot
      - 
-     - 0.4943
-     - 0.4962
+     - 0.4956
+     - 0.4975
    * - Disable to output below 3.6 V
      - at most 5
      - us
      - tt
-     - 0.6671
-     - 0.6929
-     - 0.7007
+     - 0.6672
+     - 0.6956
+     - 0.7022
    * - Disable to output below 3.6 V
      - at most 5
      - us
      - ss_cold
-     - 0.7224
-     - 0.7478
-     - 0.7472
+     - 0.7215
+     - 0.7487
+     - 0.7506
    * - Disable to output below 3.6 V
      - at most 5
      - us
      - ff_hot
-     - 0.6643
-     - 0.6898
-     - 0.6943
+     - 0.6642
+     - 0.6951
+     - 0.6955
    * - Worst device voltage as a share of its rating (printed, not binding)
      - at most 100, stretch, gates nothing
      - %
      - tt
      - 
-     - 93.06
-     - 93.03
+     - 93.20
+     - 93.11
    * - Worst device voltage as a share of its rating (printed, not binding)
      - at most 100, stretch, gates nothing
      - %
      - ss_cold
      - 
-     - 93.98
-     - 93.79
+     - 94.05
+     - 93.85
    * - Worst device voltage as a share of its rating (printed, not binding)
      - at most 100, stretch, gates nothing
      - %
      - ff_hot
      - 
-     - 92.11
-     - 92.17
+     - 92.26
+     - 92.19
    * - Model wake-up at typical
      - at most 10
      - us
@@ -417,7 +422,8 @@ The goals of the sign-off run, which combine rows, are the following.
      - 1.3509 (at most 10)
 
 The drawn pump path (core, driver and level shifter) has a configuration of
-its own, with one row, the core's ramp through the drawn driver.
+its own, with one row, the core's ramp through the drawn driver, which is
+extracted there with its wire resistance.
 
 .. list-table:: 
    :header-rows: 1
@@ -429,7 +435,7 @@ its own, with one row, the core's ramp through the drawn driver.
      - Netlist
    * - ramp
      - tt
-     - 3.309
+     - 3.310
      - us
      - layout
    * - ramp
@@ -439,7 +445,7 @@ its own, with one row, the core's ramp through the drawn driver.
      - layout
    * - ramp
      - ff_hot
-     - 2.108
+     - 2.109
      - us
      - layout
 
@@ -602,29 +608,29 @@ each corner are the following.
      - ff_hot
    * - open-circuit voltage
      - V
-     - 13.07
-     - 11.91
-     - 14.61
+     - 13.09
+     - 11.93
+     - 14.51
    * - output resistance
      - kOhm
-     - 55.86
-     - 74.50
-     - 47.09
+     - 55.70
+     - 73.73
+     - 46.11
    * - internal charge as a capacitance
      - pF
-     - 6.574
-     - 5.644
-     - 5.412
+     - 6.845
+     - 5.617
+     - 6.651
    * - open-circuit voltage of the low-output line
      - V
-     - 5.858
-     - 8.803
-     - 7.429
+     - 8.341
+     - 7.740
+     - 13.39
    * - output resistance of the low-output line
      - kOhm
-     - 12.93
-     - 40.61
-     - 13.82
+     - 24.68
+     - 33.92
+     - 37.82
    * - output through the header alone
      - V
      - 1.431
@@ -632,9 +638,9 @@ each corner are the following.
      - 2.199
    * - resistance of that path
      - kOhm
-     - 2.301
-     - 3.538
-     - 1.730
+     - 2.299
+     - 3.536
+     - 1.727
    * - rising trip, referred to vout
      - V
      - 8.958
@@ -647,9 +653,9 @@ each corner are the following.
      - 8.932
    * - comparator delay, rising
      - ns
-     - 18.97
-     - 21.87
-     - 20.76
+     - 18.96
+     - 21.81
+     - 20.83
    * - comparator delay, falling
      - ns
      - 16.43
@@ -672,24 +678,24 @@ each corner are the following.
      - 14.76
    * - VDD current per pump output current
      - 
-     - 7.165
-     - 7.873
-     - 6.825
+     - 8.288
+     - 8.608
+     - 8.180
    * - VDD current, pump idle
      - uA
-     - 7.189
+     - 7.191
      - 4.996
      - 11.85
    * - vddl current, pump idle
      - uA
-     - 0.9787
-     - 0.9032
-     - 1.128
+     - 0.9891
+     - 0.9094
+     - 1.148
    * - wake-up of the model's top run
      - us
      - 3.751
-     - 6.351
-     - 2.401
+     - 6.301
+     - 2.450
 
 The model carries the sink as a constant 5 uA, as the benches' stacked sink
 holds it (section 3). It leaves out the sequencer's supply current and the
@@ -719,13 +725,13 @@ the 125 C leakage bench, and runs 1,000 write bursts of 15 us enabled and
    * - ``wake_us_max``
      - 3.350
    * - ``level_v_min``
-     - 8.952
+     - 8.951
    * - ``level_v_max``
      - 8.952
    * - ``ripple_mv_min``
-     - 75.41
+     - 74.86
    * - ``ripple_mv_max``
-     - 75.42
+     - 74.91
    * - ``midpoint_v_min``
      - 0.000005949
    * - ``midpoint_v_max``
@@ -737,7 +743,7 @@ the 125 C leakage bench, and runs 1,000 write bursts of 15 us enabled and
    * - ``tdis_us_min``
      - 0.8005
    * - ``tdis_us_max``
-     - 0.8006
+     - 0.8005
    * - ``midpoint_last_v``
      - 0.005949
 
@@ -771,7 +777,7 @@ named must fail on it.
    * - ``tests/faults/phase_a_on_vddl.patch``
      - phase a's output PMOS has its source and its well on vddl in place of vdd, in the clock driver's layout and schematic alike, so phase a swings only to about vddl and its couplers pass less charge on each edge. The pump_core ramp row must catch it.
      - pump_core, spec:ramp
-     - pass: caught by spec:ramp: 9.8995 us (at most 6.2) at ss_cold; 3 values from 3.3325 to 9.8995, 1 outside
+     - pass: caught by spec:ramp: 9.8995 us (at most 6.2) at ss_cold; 3 values from 3.3329 to 9.8995, 1 outside
    * - ``tests/faults/header_drawn_narrow.patch``
      - the input header's finger width is divided by the finger count once more, so it is drawn 2.5 um a finger, 10 um in all, where the schematic's header is 40 um (four fingers of 10 um). LVS must catch it.
      - pump_core, lvs
@@ -779,7 +785,7 @@ named must fail on it.
    * - ``tests/faults/shifter_outputs_swapped.patch``
      - the clock driver's layout takes each phase's buffer chain from the shifter's outb_h where the schematic takes out_h, so the buffers are driven by the inverted request. LVS must catch it.
      - pump_core, lvs
-     - pass: caught by lvs:clock_driver: devices wired differently in the layout: nfet_g5v0d10v5 on net@(54.39,-0.685) net@(63.165,-0.405) vss, nfet_g5v0d10v5 on vss net@(58.84,-2.285) net@(42.23,-1.31), nfet_g5v0d10v5 on vss net@(-70.94,-2.285) net@(-74.39,-0.555), nfet_g5v0d10v5 on net@(-75.39,-0.685) net@(-123.18,-0.68) vss; devices wired differently in the schematic: Xshifta/Xpdb on spare_a request_an vss, Xshifta/Xpd on drive_a0 xshifta/inb vss, Xshiftb/Xpdb on spare_b request_bn vss, Xshiftb/Xpd on drive_b0 xshiftb/inb vss
+     - pass: caught by lvs:clock_driver: devices wired differently in the layout: nfet_g5v0d10v5 on vss net@(-79.97,-2.285) net@(-83.42,-0.555), nfet_g5v0d10v5 on vss net@(67.87,-2.285) net@(51.26,-1.31), nfet_g5v0d10v5 on net@(-84.42,-0.685) net@(-132.21,-0.68) vss, nfet_g5v0d10v5 on net@(63.42,-0.685) net@(72.195,-0.405) vss; devices wired differently in the schematic: Xshifta/Xpdb on spare_a request_an vss, Xshifta/Xpd on drive_a0 xshifta/inb vss, Xshiftb/Xpdb on spare_b request_bn vss, Xshiftb/Xpd on drive_b0 xshiftb/inb vss
 
 8. Plots
 ========
@@ -793,7 +799,8 @@ of its run, against the sink current measured at the output.
 
 .. figure:: wake_corners.png
 
-   Wake-up at the three corners, sign-off run, pump core and driver extracted.
+   Wake-up at the three corners, sign-off run, pump core, clock driver and its
+   level shifters extracted.
 
 .. figure:: ripple.png
 
