@@ -195,7 +195,7 @@ likewise ss_cold with --at temp=125, and ff_hot). The stage-4 top MIM peaks at
 bursts it passes its 5 V rating after 1.21 s (tt), 1.07 s (ss) or 1.36 s (ff)
 of continuous enable. At 27 C the drift is below 1 mV/s. The design keeps
 the taps as they are and states a longest continuous enable of 1 s at 125 C
-in the README, for the model (issue 7) to carry over repeated bursts.
+in the README, for the model to carry over repeated bursts.
 Balanced leakage paths to the stage node and to vss were not built. At -40 C the
 bench stops with an error, because the drift is zero and the enable time
 has no value; it is run at 125 C only.
@@ -1044,8 +1044,8 @@ gives a figure that fails the row instead of a run with no value.
 7.1 Crossing table
 ------------------
 
-Each block's shortest bench ran once at each crossing of the issue, from the
-corners of benches/design/design.toml, with
+Each block's shortest bench ran once at each crossing of the specification's
+ranges, from the corners of benches/design/design.toml, with
 `signoff sim -j 1 benches/design/design.toml BENCH --corner CORNER` (the
 trip bench runs its 30 mismatch samples, because its rows ask for them).
 ss_3v0_hot is ss, 3.0 V, 125 C; ss_3v0_cold_rlow_chigh is ss, 3.0 V, -40 C

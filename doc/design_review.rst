@@ -202,7 +202,7 @@ The table below holds every finding.
        at 125 C pulls it down until the stage-4 top MIM passes 5 V.
      - Silicon risk to the MIMs
      - A longest continuous enable of 1 s at 125 C in the README, for the
-       model to carry over repeated bursts (issue 7).
+       model to carry over repeated bursts.
      - Run. Design bench midpoint_leak at 125 C, kit devices in the deck,
        commits 6a4d10e and 48a7a9f: 0.40 V/s (tt), 0.45 V/s
        (ss), 0.35 V/s (ff); the rating is reached after 1.07 to 1.36 s
@@ -362,8 +362,12 @@ The table below holds every finding.
      - The ripple's worst trip phase is two pump steps, whatever the
        comparator: 117.6 mV at ff_hot against the 100 mV stretch row.
      - Misses the stretch row at ff_hot
-     - Taken up in issue 16.
-     - Not built yet; issue 16.
+     - The comparator's speed, its hysteresis and the restart after it
+       falls budgeted together for the worst trip phase, or a smaller step
+       while regulating.
+     - Not built yet. The stretch row is printed as missed, 117.4 mV at
+       ff_hot in the CI run of commit bfd1a7c, and listed in
+       signoff/pending.
    * - P1
      - Once the driver is drawn, the faults that patch its schematic reach
        no simulation.

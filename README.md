@@ -80,12 +80,14 @@ run took 7.9, 8.3 and 7.0 minutes at tt, ss_cold and ff_hot, against 17.6,
 19.2 and 14.8 with the driver's wire resistance, and the whole CI run 16.9
 minutes against 31.6.
 
-One item stays open in `signoff/pending`: the lift PMOS drains still
+`signoff/pending` lists what is open. The lift PMOS drains still
 forward-bias their n-wells by up to 0.535 V in the first half microsecond of
 each ramp, against the 0.3 V that review D7 asks (four attempts in design
 notes 2.10, the last a drawn well switch). The stretch ripple row (100 mV)
-is missed at ff_hot, as before, and gates nothing; issue 16 takes it up. The
-five planted faults are caught: a sequencer flop without its reset (reset
+is missed at ff_hot, as before, and gates nothing. The comparator and the
+divider are not drawn yet, the blocks are not yet assembled into one macro
+layout, and the model is still fitted on the transistors' crossing times
+(review D8). The five planted faults are caught: a sequencer flop without its reset (reset
 test), phase a's output PMOS on vddl in the driver's layout (ramp row), both
 phase buffers on vddl in the driver's layout (the model's wake-up row,
 through the fit), the shifters' outputs swapped in the driver's layout (LVS)
