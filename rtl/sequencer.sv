@@ -91,19 +91,24 @@ module sequencer #(
   // run
   // A rising cmp_out clears run at once, so both phases stop inside the
   // half-cycle in flight. run_armed shares the clear and rises at the first
-  // edge after its release, and run at the second. Only run_armed can see the
-  // release inside its recovery window; run samples its old low level there
-  // and reads it one cycle later, resolved.
+  // falling edge after its release, and run at the next rising edge, so the
+  // pump restarts half a cycle sooner than with two rising edges. Only
+  // run_armed can see the release inside its recovery window, and it has half
+  // a cycle to resolve; run samples its old low level there.
   assign run_clear_n = en & ~cmp_out;
 
-  always_ff @(posedge core_clk or negedge run_clear_n) begin
-    if (!run_clear_n) begin
+  always_ff @(negedge core_clk or negedge run_clear_n) begin
+    if (!run_clear_n)
       run_armed <= 1'b0;
-      run       <= 1'b0;
-    end else begin
+    else
       run_armed <= 1'b1;
-      run       <= active & run_armed;
-    end
+  end
+
+  always_ff @(posedge core_clk or negedge run_clear_n) begin
+    if (!run_clear_n)
+      run <= 1'b0;
+    else
+      run <= active & run_armed;
   end
 
 endmodule

@@ -22,7 +22,9 @@ Xpbias_d  pbias     pbias      vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=2    l
 Xpbias_off pbias    active_h   vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=0.5  ad=0.27  as=0.27  pd=2.08  ps=2.08   $ holds the tail off
 
 * tail
-Xtail     tail      pbias      vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=12   l=2    ad=6.48  as=6.48  pd=25.08 ps=25.08  $ 4.5 uA at tt, 3.1 uA at ss_cold
+* Three times the current of the first cut, so that a pump step that lands a
+* few mV past the trip is seen within the half-cycle that follows it.
+Xtail     tail      pbias      vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=36   l=2    ad=19.44 as=19.44 pd=73.08 ps=73.08  $ 13.5 uA at tt, 9.3 uA at ss_cold
 
 * input pair in an n-well of its own on the tail
 Xin       node_a    fb         tail  tail  sky130_fd_pr__pfet_g5v0d10v5 w=30   l=2.5  nf=2  ad=8.1  as=16.2  pd=31.08 ps=62.16  $ 2.0 mV offset sigma
@@ -30,8 +32,11 @@ Xref      node_b    vref       tail  tail  sky130_fd_pr__pfet_g5v0d10v5 w=30   l
 Xpair_nw  vss       tail       sky130_fd_pr__model__parasitic__diode_pd2nw  area=240  perim=64                             $ 20 x 12 um well
 
 * diode loads
-Xload_a   node_a    node_a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=4    ad=0.27  as=0.27  pd=2.08  ps=2.08   $ low gm, 1.2 mV at the input
-Xload_b   node_b    node_b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=4    ad=0.27  as=0.27  pd=2.08  ps=2.08   $ low gm, 1.2 mV at the input
+* The loads and the output stage are short, for speed. The mirror keeps the
+* same overdrive as the first cut, so out_h still balances near the first
+* inverter's threshold and the systematic offset stays under 1 mV.
+Xload_a   node_a    node_a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.54  as=0.54  pd=3.08  ps=3.08
+Xload_b   node_b    node_b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.54  as=0.54  pd=3.08  ps=3.08
 
 * hysteresis current into node_b while tripped
 * The current is dumped to vss while the output is low, so the rising (trip)
@@ -39,21 +44,21 @@ Xload_b   node_b    node_b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l
 * The two switches are a PMOS pair on outb_h and outd_h, so the current
 * changes side where those cross, at the output's own decision. An NMOS dump
 * on outb_h let go only near ground, up to 3 mV of fb after cmp_out rose.
-Xhyst     hyst      pbias      vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=6    ad=0.27  as=0.27  pd=2.08  ps=2.08   $ 0.11 uA, 2.6 mV at tt
+Xhyst     hyst      pbias      vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.5  l=5    ad=0.27  as=0.27  pd=2.08  ps=2.08   $ 1.5 mV at fb, nine times the noise
 Xhyst_on  node_b    outb_h     hyst  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5  ad=0.227 as=0.227 pd=1.92  ps=1.92
 Xhyst_off vss       outd_h     hyst  vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5  ad=0.227 as=0.227 pd=1.92  ps=1.92
 
 * output stage
-Xout_a    out_h     node_a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4    ad=0.54  as=0.54  pd=3.08  ps=3.08   $ twice the load
-Xout_b    mirror    node_b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=4    ad=0.54  as=0.54  pd=3.08  ps=3.08   $ twice the load
-Xmirror_d mirror    mirror     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.8  l=3    ad=0.432 as=0.432 pd=2.68  ps=2.68
-Xmirror_o out_h     mirror     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.8  l=3    ad=0.432 as=0.432 pd=2.68  ps=2.68
+Xout_a    out_h     node_a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    ad=1.08  as=1.08  pd=5.08  ps=5.08   $ twice the load
+Xout_b    mirror    node_b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    ad=1.08  as=1.08  pd=5.08  ps=5.08   $ twice the load
+Xmirror_d mirror    mirror     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.6  l=2    ad=0.864 as=0.864 pd=4.28  ps=4.28
+Xmirror_o out_h     mirror     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.6  l=2    ad=0.864 as=0.864 pd=4.28  ps=4.28
 Xout_off  out_h     activeb_h  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5  ad=0.227 as=0.227 pd=1.92  ps=1.92   $ low while inactive
 
 * VDD inverters
-* In the last 10 mV below the trip out_h already sits near the first
-* inverter's threshold: this is what makes the decision fast, and it costs up
-* to 4 uA of crossover current there.
+* In the last few mV below the trip out_h already sits near the first
+* inverter's threshold: this is what makes the decision fast, and it costs
+* crossover current there.
 Xinv1_p   outb_h    out_h      vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5  ad=0.227 as=0.227 pd=1.92  ps=1.92   $ minimum load on out_h
 Xinv1_n   outb_h    out_h      vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5  ad=0.227 as=0.227 pd=1.92  ps=1.92
 Xinv2_p   outd_h    outb_h     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1    l=0.5  ad=0.54  as=0.54  pd=3.08  ps=3.08

@@ -69,7 +69,7 @@ echo "hysteresis_mv = $&hysteresis_mv"
 * steps from 20 mV below the rising threshold
 * Each step has a 1 ns edge at 1 us; the delay runs from its midpoint to
 * cmp_out at vddl/2, and 999 is printed where cmp_out never rises.
-foreach overdrive 1 3 8 10
+foreach overdrive 1 2 5 10
   let start = $rise_level - 0.020
   let final = $rise_level + $overdrive * 1e-3
   alter @vfb[pwl] = [ 0 $&start 1u $&start 1.001u $&final 2u $&final ]
