@@ -143,11 +143,4 @@ Xcomp3     string_088 string_064 sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9  $ 972
 Xcomp4     vout       string_088 sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1  $ 528 fF, 24 units
 Xcomp_fb   fb         vss        sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2  $ 673 fF
 
-* MIM bottom plates
-* Estimates of met3 to substrate at 0.02 fF/um2; the kit's MIM has none.
-Cplate1    fb         vss        6.55f
-Cplate2    string_039 vss        8.08f
-Cplate3    string_064 vss        9.59f
-Cplate4    string_088 vss        5.18f
-
 .ends divider

@@ -25,9 +25,6 @@ set segments {
 }
 set bottom_side 18.2
 
-# met3 bottom plate to substrate, fF/um2 of drawn MIM
-set plate_density 0.02
-
 # ---- helpers ----
 
 proc node {index} {
@@ -97,15 +94,6 @@ lappend lines [format {Xcomp_fb   fb         vss        sky130_fd_pr__cap_mim_m3
     $bottom_side $bottom_side [mim_ff $bottom_side]]
 lappend lines {}
 
-lappend lines {* MIM bottom plates}
-lappend lines [format {* Estimates of met3 to substrate at %s fF/um2; the kit's MIM has none.} $plate_density]
-set number 0
-foreach segment $segments {
-    lassign $segment low high side
-    incr number
-    lappend lines [format {Cplate%d    %-10s vss        %.2ff} $number [node $low] [expr {$plate_density * $side * $side}]]
-}
-lappend lines {}
 lappend lines {.ends divider}
 
 set channel [open $output w]
