@@ -41,11 +41,16 @@ place row sky130_fd_pr__res_high_po_0p69 0 0 0 w 0.69 l 33.0 nx $columns \
 
 # unit number to column
 set column {}
+set taken {}
 set index $tap
-foreach c $bottom_columns { dict set column $index $c; incr index -1 }
+foreach c [lrange $bottom_columns 0 [expr {$tap - 1}]] {
+    dict set column $index $c
+    lappend taken $c
+    incr index -1
+}
 set index $units
 for {set c 1} {$c <= $units} {incr c} {
-    if {$c in $bottom_columns} continue
+    if {$c in $taken} continue
     dict set column $index $c
     incr index -1
 }
@@ -139,7 +144,7 @@ set segments {
     comp2 39  64  20.1
     comp1 15  39  18.1
 }
-set fb_side 18.2
+set fb_side 15.5
 
 # metal 4 from a plate edge at x to a node's link
 proc drop {x index} {

@@ -141,6 +141,6 @@ Xcomp1     string_039 fb         sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1  $ 666
 Xcomp2     string_064 string_039 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1  $ 820 fF, 25 units
 Xcomp3     string_088 string_064 sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9  $ 972 fF, 24 units
 Xcomp4     vout       string_088 sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1  $ 528 fF, 24 units
-Xcomp_fb   fb         vss        sky130_fd_pr__cap_mim_m3_1 w=18.2 l=18.2  $ 673 fF
+Xcomp_fb   fb         vss        sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  $ 490 fF
 
 .ends divider

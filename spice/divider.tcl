@@ -23,7 +23,7 @@ set segments {
     {64  88  21.9}
     {88  112 16.1}
 }
-set bottom_side 18.2
+set bottom_side 15.5
 
 # ---- helpers ----
 
