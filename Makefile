@@ -77,12 +77,15 @@ build/layout/divider.gds: layout/divider.tcl layout/paint.tcl build/layout/level
 
 drc: $(LAYOUTS)
 	signoff run signoff/pump_core.toml --only drc
+	signoff run signoff/divider.toml --only drc
 
 lvs: $(LAYOUTS)
 	signoff run signoff/pump_core.toml --only lvs
+	signoff run signoff/divider.toml --only lvs
 
 pex: $(LAYOUTS)
-	signoff extract signoff/pump_core.toml $(BLOCKS)
+	signoff extract signoff/pump_core.toml $(filter-out divider,$(BLOCKS))
+	signoff extract signoff/divider.toml divider
 
 plot: $(PLOTS)
 
