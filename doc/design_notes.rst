@@ -704,6 +704,137 @@ signoff/demand_boost.toml model --corner tt`, same tree) now fits trip levels
 of 8.958 and 8.935 V and gives a wake-up of 3.55 us and a ripple of 70.4 mV,
 against 3.55 us and 70.3 mV in 9.2.
 
+
+3.8 Divider layout
+------------------
+
+The divider is drawn by layout/divider.tcl from the kit's generators and is
+built with the other blocks by `make layout`. The 112 string units and a
+dummy at each end are one res_high_po_0p69 array of 114 units (w 0.69 um,
+l 33 um, pitch 1.17 um) in a single row inside its own p+ guard ring, each
+unit drawn with r0 up. Every unit has a metal 2 stub from its top contact
+and a metal 2 riser from its bottom contact, which runs up over the unit's
+own body into a channel above the row. Metal 3 links in the channel join each
+riser to the next unit's stub. The dummies carry risers too, so every unit
+has the same metal above it. The dummies and the lower end of the string are
+tied to the guard ring, which is contacted to metal 1 on its top and bottom
+sides and strapped to the block's substrate ring. Magic extracts the units as
+sky130_fd_pr__res_high_po_0p69, which the kit's combined models map onto
+sky130_fd_pr__res_high_po with w = 0.69, body capacitance and mismatch
+included.
+
+The four compensation MIMs stand in a row above the channel, each over its
+own segment of the string, with metal 4 drops from its top plate and its
+bottom-plate strip to the links at the two ends of the segment. The fb MIM
+stands right of the row. The discharge stack lies left of the row: the
+10 kOhm res_high_po (1.41 x 42.2 um) beside the vout end of the string, the
+two 5 V NMOS switches in their guard rings, and the level_shifter tile read
+from its GDS. The upper switch's drain and the resistor's poly, which reach
+9.36 V, stand more than 10 um from the shifter's n-wells (nwell.8 asks 2 um
+of a high-voltage well). The block is 203.5 x 77.4 um (divider.area_um2 =
+15743 from `signoff run signoff/divider.toml` at commit 7479182, which
+passes DRC, LVS, the row and the planted fault).
+
+The 15 units from vss to fb stand in columns 5, 12, 19, 27, 34, 42, 49, 56,
+64, 71, 79, 86, 94, 101 and 108 of the row (column 0 and 113 are the
+dummies), in pairs about the middle of the string (column 56.5) with one in
+column 56. Under a linear gradient g of sheet resistance along the row, a
+unit at x from that middle has R0 (1 + g x), and to first order the ratio
+becomes 15/112 (1 + g x_b), where x_b is the mean x of the 15 lower units.
+The columns above give x_b = -0.5 x 1.17 um / 15 = -0.039 um. Placed in
+order (columns 1 to 15) they give x_b = (8 - 56.5) x 1.17 um = -56.7 um. For
+a gradient of 1% per 100 um, chosen for illustration, the ratio moves by
+-3.9 ppm (0.035 mV at 8.97 V) against -5670 ppm (51 mV) in order. A gradient
+across the row scales every unit alike, because every unit spans the same
+height, and cancels in both placements. On a line of an even number of equally
+spaced positions, the offsets from the middle are odd multiples of half a
+pitch, and no 15 of them sum to zero. One row therefore leaves half a pitch
+along the row and nothing across it. Seven rows of 16 would do as well against a
+linear gradient, with links between the rows.
+
+The next table gives the divider's figures at the three sign-off corners, on
+the extracted divider. The step error is the row of signoff/divider.toml
+(bench divider_step: fb against vout 15/112, referred to vout, 25 ns and
+400 ns after a 100 mV step), from `signoff run signoff/divider.toml` at
+commit 7479182. The trip levels and the discharge figures are from
+`signoff sim -j 1 --corner C --samples 0 benches/design/design.toml divider
+trip`, same commit, with the comparator as its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step error, 25 ns (mV)
+     - Step error, 400 ns (mV)
+     - Trip, ramp (V)
+     - Trip, staircase (V)
+     - Discharge to 3.6 V (us)
+     - Upper switch VDS (V)
+     - Largest MIM voltage (V)
+   * - tt
+     - 0.67
+     - -1.19
+     - 8.9580
+     - 8.9629
+     - 0.867
+     - 6.68
+     - 2.10
+   * - ss_cold
+     - -0.77
+     - -1.45
+     - 8.9690
+     - 8.9739
+     - 0.937
+     - 7.54
+     - 2.10
+   * - ff_hot
+     - 2.31
+     - -0.83
+     - 8.9566
+     - 8.9616
+     - 0.859
+     - 6.71
+     - 2.10
+
+The staircase trips 4.9 to 5.0 mV above the slow ramp at every corner, the
+finest step the bench resolves. The schematic of commit a0e83aa gives 8.9581
+and 8.9631 V at tt (scratch configuration holding that schematic, with
+`--schematic`), and its discharge 0.865 us, against 0.867 us drawn.
+
+The trip bench's 30 mismatch samples at tt (`signoff sim -j 1 --corner tt
+benches/design/design.toml trip`, sources of commit 7479182) give a sigma of 29.3 mV on
+the extracted divider and 21.2 mV with `--schematic`, against 30 mV in the
+budget. The divider's own mismatch is alike in both. Its 30 samples on bench
+divider_step (`signoff sim -j 1 --corner tt --samples 30
+signoff/divider.toml divider_step`, same sources) spread fb by 9.5 mV
+(sigma, at vout, 400 ns after the step) extracted and 10.3 mV with
+`--schematic`, against 14 mV in the budget. The cause of the difference in
+the trip sigma was not found.
+
+Design failures met while drawing:
+
+1. The resistor generator's guard-ring contacts on all four sides (viagl and
+   viagr as well as viagt and viagb) broke the contact spacing and the
+   metal 1 width at the ring's corners (KLayout ct.2 and m1.1, Magic mcon.2
+   and met1.1, 16 places each). Contacts on the top and bottom sides alone
+   are clean.
+2. The via from vout's track to the 10 kOhm was first placed at the height
+   of the resistor's contact, not on the track, and `signoff extract` found
+   vout one res_high_po end short. The via now sits on the track.
+3. With the schematic's fb MIM (18.2 um) the extracted divider left fb
+   14.6 mV (at vout) low 25 ns after the step, because the drawing adds
+   44 fF from fb to vss and 12 to 16 fF from each segment node to vss. A
+   sweep of the fb MIM alone on the extraction at tt (bench divider_step,
+   working tree after commit 288b38d) gave -8.1, -2.3, 0.7 and 3.8 mV at
+   17.0, 16.0, 15.5 and 15.0 um, so the fb MIM is now 15.5 um (490 fF) in
+   the layout and the schematic. The schematic's plate estimates are gone.
+4. The schematic alone is now overcompensated: it gives 20.9 mV on bench
+   divider_step at tt, and the trip bench's staircase trips at 8.862 V,
+   95 mV below its ramp (`--schematic`, commit 7479182). Every bench that
+   holds the divider must therefore simulate its extraction:
+   benches/design/design.toml lists its layout, and
+   signoff/demand_boost.toml does not yet.
+
 4. Benches
 ==========
 

@@ -172,9 +172,9 @@ set fb_strip [expr {$xc + $fb_side / 2.0 + 0.67}]
 # ---- discharge stack -----------------------------------------------------------
 # Left of the row, from the outside in: the level shifter, the lower and
 # upper switches and the 10 kOhm. vout and dis_drain reach 9.36 V. Only the
-# upper switch's drain and the resistor's poly carry them, so both stand at
-# least 4 um from the shifter's n-wells (nwell.8 asks 2 um of a high-voltage
-# well) and from every other diffusion but their own guard rings.
+# upper switch's drain and the resistor's poly carry them. Both stand more
+# than 10 um from the shifter's n-wells (nwell.8 asks 2 um of a
+# high-voltage well), and the upper switch 3.9 um from the lower one.
 
 set limit_x -71.5
 set row_y   -12.0

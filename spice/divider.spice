@@ -135,8 +135,9 @@ Xr001  string_001 vss        vss  sky130_fd_pr__res_high_po w=0.69 l=33.0
 
 * compensation
 * Each MIM spans one segment (top plate up) and stays under 2.2 V at 9.4 V out.
-* The values balance every capacitance on the string: resistor bodies, plates,
-* the comparator gate and the fb route.
+* The values balance every capacitance of the drawn string as extracted:
+* resistor bodies, plates, wiring and the comparator gate. Simulated as this
+* schematic alone, without the wiring, the divider is overcompensated.
 Xcomp1     string_039 fb         sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1  $ 666 fF, 24 units
 Xcomp2     string_064 string_039 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1  $ 820 fF, 25 units
 Xcomp3     string_088 string_064 sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9  $ 972 fF, 24 units

@@ -81,8 +81,9 @@ lappend lines {}
 
 lappend lines {* compensation}
 lappend lines {* Each MIM spans one segment (top plate up) and stays under 2.2 V at 9.4 V out.}
-lappend lines {* The values balance every capacitance on the string: resistor bodies, plates,}
-lappend lines {* the comparator gate and the fb route.}
+lappend lines {* The values balance every capacitance of the drawn string as extracted:}
+lappend lines {* resistor bodies, plates, wiring and the comparator gate. Simulated as this}
+lappend lines {* schematic alone, without the wiring, the divider is overcompensated.}
 set number 0
 foreach segment $segments {
     lassign $segment low high side
