@@ -89,7 +89,7 @@ proc riser {c {y ""}} {
     return $x
 }
 
-# bottom contacts to their risers
+# contact vias at both ends of every unit, the lower one joined to its riser
 for {set c 0} {$c < $columns} {incr c} {
     set x [column_x $c]
     stripe_via [expr {$x + 0.16}] -$pad_y
