@@ -14,7 +14,7 @@ TEMP   ?=
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CORE_GDS  := build/layout/pump_core.gds
-BLOCKS    := pump_core level_shifter clock_driver
+BLOCKS    := pump_core level_shifter clock_driver divider
 LAYOUTS   := $(BLOCKS:%=build/layout/%.gds)
 PLOTS     := $(BLOCKS:%=doc/%.png)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -70,14 +70,22 @@ build/layout/clock_driver.gds: layout/clock_driver.tcl layout/paint.tcl build/la
 	$(MAGIC) layout/clock_driver.tcl </dev/null
 	test -f $@
 
+build/layout/divider.gds: layout/divider.tcl layout/paint.tcl build/layout/level_shifter.gds
+	rm -f $@
+	$(MAGIC) layout/divider.tcl </dev/null
+	test -f $@
+
 drc: $(LAYOUTS)
 	signoff run signoff/pump_core.toml --only drc
+	signoff run signoff/divider.toml --only drc
 
 lvs: $(LAYOUTS)
 	signoff run signoff/pump_core.toml --only lvs
+	signoff run signoff/divider.toml --only lvs
 
 pex: $(LAYOUTS)
-	signoff extract signoff/pump_core.toml $(BLOCKS)
+	signoff extract signoff/pump_core.toml $(filter-out divider,$(BLOCKS))
+	signoff extract signoff/divider.toml divider
 
 plot: $(PLOTS)
 

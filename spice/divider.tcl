@@ -23,10 +23,7 @@ set segments {
     {64  88  21.9}
     {88  112 16.1}
 }
-set bottom_side 18.2
-
-# met3 bottom plate to substrate, fF/um2 of drawn MIM
-set plate_density 0.02
+set bottom_side 15.5
 
 # ---- helpers ----
 
@@ -84,8 +81,9 @@ lappend lines {}
 
 lappend lines {* compensation}
 lappend lines {* Each MIM spans one segment (top plate up) and stays under 2.2 V at 9.4 V out.}
-lappend lines {* The values balance every capacitance on the string: resistor bodies, plates,}
-lappend lines {* the comparator gate and the fb route.}
+lappend lines {* The values balance every capacitance of the drawn string as extracted:}
+lappend lines {* resistor bodies, plates, wiring and the comparator gate. Simulated as this}
+lappend lines {* schematic alone, without the wiring, the divider is overcompensated.}
 set number 0
 foreach segment $segments {
     lassign $segment low high side
@@ -97,15 +95,6 @@ lappend lines [format {Xcomp_fb   fb         vss        sky130_fd_pr__cap_mim_m3
     $bottom_side $bottom_side [mim_ff $bottom_side]]
 lappend lines {}
 
-lappend lines {* MIM bottom plates}
-lappend lines [format {* Estimates of met3 to substrate at %s fF/um2; the kit's MIM has none.} $plate_density]
-set number 0
-foreach segment $segments {
-    lassign $segment low high side
-    incr number
-    lappend lines [format {Cplate%d    %-10s vss        %.2ff} $number [node $low] [expr {$plate_density * $side * $side}]]
-}
-lappend lines {}
 lappend lines {.ends divider}
 
 set channel [open $output w]
