@@ -114,7 +114,7 @@ SHEET         := build/datasheet
 SHEET_CORNERS := tt ss_cold ff_hot
 SHEET_FITS    := $(foreach corner,$(SHEET_CORNERS),$(SHEET)/fit/$(corner)/spec/values.csv)
 SHEET_LABEL    = make datasheet at commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes'), $(shell date -u +%Y-%m-%d)
-SIGNOFF_LAST  := build/signoff/demand_boost/report.json build/signoff/pump_core/report.json
+SIGNOFF_LAST  := $(SIGNOFF_CONFIGS:signoff/%.toml=build/signoff/%/report.json)
 
 build/signoff/%/report.json: | $(LOGIC) $(LAYOUTS)
 	signoff run signoff/$*.toml

@@ -11,6 +11,7 @@ namespace eval sheet {
     variable corners  {tt ss_cold ff_hot}
     variable signoff  build/signoff
     variable runs     build/datasheet
+    variable blocks   {pump_core comparator divider}
 
     # rows of the model's top run, by the sign-off figure they stand beside
     variable model_figures {
@@ -300,6 +301,7 @@ proc sheet::main {template out label} {
     variable corners
     variable signoff
     variable runs
+    variable blocks
 
     set signoff_values [sheet::values [file join $signoff demand_boost spec values.csv]]
     set schematic_values [sheet::values [file join $runs schematic spec values.csv]]
@@ -308,15 +310,18 @@ proc sheet::main {template out label} {
         dict set models $corner [sheet::figures [sheet::one [file join $runs fit $corner spec model * command.log]]]
     }
     set report [sheet::check_inputs [file join $signoff demand_boost report.json]]
-    set core_report [sheet::check_inputs [file join $signoff pump_core report.json]]
-    set core_values [sheet::values [file join $signoff pump_core spec values.csv]]
+    set verdicts [list "SIGNOFF [dict get $report verdict] for demand_boost"]
+    set block_rows {}
+    foreach config $blocks {
+        set block_report [sheet::check_inputs [file join $signoff $config report.json]]
+        lappend verdicts "SIGNOFF [dict get $block_report verdict] for $config"
+        foreach entry [sheet::values [file join $signoff $config spec values.csv]] {
+            lassign $entry row where value unit netlist
+            lappend block_rows [list $config $row $where [sheet::number $value] $unit $netlist]
+        }
+    }
 
     set rows [sheet::rows_table signoff/demand_boost.limits.toml $signoff_values $schematic_values $models]
-    set core_rows {}
-    foreach entry $core_values {
-        lassign $entry row where value unit netlist
-        lappend core_rows [list $row $where [sheet::number $value] $unit $netlist]
-    }
     set goals {}
     foreach item [dict get $report checks goals items] {
         lappend goals [list [dict get $item name] [dict get $item status] [dict get $item text]]
@@ -324,15 +329,15 @@ proc sheet::main {template out label} {
 
     set blocks [dict create \
         @LABEL@     $label \
-        @VERDICT@   "SIGNOFF [dict get $report verdict] for demand_boost and SIGNOFF [dict get $core_report verdict] for pump_core" \
-        @ROWS@      [sheet::table "" {Row Limit Unit Corner Model "Schematic, every block, drawn ones without wire loads" "Sign-off, pump core, clock driver and its level shifters extracted"} $rows] \
-        @CORE@      [sheet::table "" {Row Corner Value Unit Netlist} $core_rows] \
+        @VERDICT@   [join $verdicts ", "] \
+        @ROWS@      [sheet::table "" {Row Limit Unit Corner Model "Schematic, every block, drawn ones without wire loads" "Sign-off, every analog block extracted"} $rows] \
+        @BLOCKS@    [sheet::table "" {Configuration Row Corner Value Unit Netlist} $block_rows] \
         @GOALS@     [sheet::table "" {Goal Status Result} $goals] \
         @MODEL@     [sheet::table "" [concat Parameter Unit $corners] [sheet::model_table $models]] \
         @CROSSINGS@ [sheet::crossings doc/design_notes.rst] \
         @BURSTS@    [sheet::table "" {Figure Value} [sheet::bursts build/bursts/summary.txt]] \
         @FAULTS@    [sheet::table "" {Patch "Bug" "Row that must catch it" "Last run"} \
-                        [sheet::faults_table {signoff/demand_boost.toml signoff/pump_core.toml}]]]
+                        [sheet::faults_table [lmap config [concat demand_boost $blocks] {string cat signoff/ $config .toml}]]]]
 
     set text [sheet::read $template]
     dict for {token block} $blocks {
