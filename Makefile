@@ -14,7 +14,7 @@ TEMP   ?=
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CORE_GDS  := build/layout/pump_core.gds
-BLOCKS    := pump_core level_shifter clock_driver
+BLOCKS    := pump_core level_shifter clock_driver comparator
 LAYOUTS   := $(BLOCKS:%=build/layout/%.gds)
 PLOTS     := $(BLOCKS:%=doc/%.png)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -68,6 +68,11 @@ build/layout/level_shifter.gds: layout/level_shifter.tcl layout/paint.tcl $(CORE
 build/layout/clock_driver.gds: layout/clock_driver.tcl layout/paint.tcl build/layout/level_shifter.gds
 	rm -f $@
 	$(MAGIC) layout/clock_driver.tcl </dev/null
+	test -f $@
+
+build/layout/comparator.gds: layout/comparator.tcl layout/paint.tcl build/layout/level_shifter.gds
+	rm -f $@
+	$(MAGIC) layout/comparator.tcl </dev/null
 	test -f $@
 
 drc: $(LAYOUTS)

@@ -29,7 +29,12 @@ Xtail     tail      pbias      vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=36   l
 * input pair in an n-well of its own on the tail
 Xin       node_a    fb         tail  tail  sky130_fd_pr__pfet_g5v0d10v5 w=30   l=2.5  nf=2  ad=8.1  as=16.2  pd=31.08 ps=62.16  $ 2.0 mV offset sigma
 Xref      node_b    vref       tail  tail  sky130_fd_pr__pfet_g5v0d10v5 w=30   l=2.5  nf=2  ad=8.1  as=16.2  pd=31.08 ps=62.16  $ 2.0 mV offset sigma
-Xpair_nw  vss       tail       sky130_fd_pr__model__parasitic__diode_pd2nw  area=240  perim=64                             $ 20 x 12 um well
+
+* quad dummies, off, on the outer drains
+* The pair is drawn D A B B A D, so both end fingers share a stripe with
+* node_a. Their gates and outer stripes sit on the tail.
+Xpair_dl  node_a    tail       tail  tail  sky130_fd_pr__pfet_g5v0d10v5 w=15   l=2.5  ad=2.175 as=4.35  pd=15.29 ps=30.58
+Xpair_dr  node_a    tail       tail  tail  sky130_fd_pr__pfet_g5v0d10v5 w=15   l=2.5  ad=2.175 as=4.35  pd=15.29 ps=30.58
 
 * diode loads
 * The loads and the output stage are short, for speed. The mirror keeps the
@@ -37,6 +42,8 @@ Xpair_nw  vss       tail       sky130_fd_pr__model__parasitic__diode_pd2nw  area
 * inverter's threshold and the systematic offset stays under 1 mV.
 Xload_a   node_a    node_a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.54  as=0.54  pd=3.08  ps=3.08
 Xload_b   node_b    node_b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.54  as=0.54  pd=3.08  ps=3.08
+Xload_dl  node_b    vss        vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=2    ad=0.073 as=0.145 pd=0.79  ps=1.58   $ dummy
+Xload_dr  node_b    vss        vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=2    ad=0.073 as=0.145 pd=0.79  ps=1.58   $ dummy
 
 * hysteresis current into node_b while tripped
 * The current is dumped to vss while the output is low, so the rising (trip)
@@ -53,6 +60,10 @@ Xout_a    out_h     node_a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2    l
 Xout_b    mirror    node_b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=2    l=2    ad=1.08  as=1.08  pd=5.08  ps=5.08   $ twice the load
 Xmirror_d mirror    mirror     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.6  l=2    ad=0.864 as=0.864 pd=4.28  ps=4.28
 Xmirror_o out_h     mirror     vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=1.6  l=2    ad=0.864 as=0.864 pd=4.28  ps=4.28
+Xout_dl   mirror    vss        vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.145 as=0.29  pd=1.29  ps=2.58   $ dummy
+Xout_dr   mirror    vss        vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.145 as=0.29  pd=1.29  ps=2.58   $ dummy
+Xmirror_dl mirror   vdd        vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.8  l=2    ad=0.116 as=0.232 pd=1.09  ps=2.18   $ dummy
+Xmirror_dr mirror   vdd        vdd   vdd   sky130_fd_pr__pfet_g5v0d10v5 w=0.8  l=2    ad=0.116 as=0.232 pd=1.09  ps=2.18   $ dummy
 Xout_off  out_h     activeb_h  vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5  ad=0.227 as=0.227 pd=1.92  ps=1.92   $ low while inactive
 
 * VDD inverters
@@ -71,14 +82,5 @@ Xup_b     cmp_b     cmp_l      vddl  vddl  sky130_fd_pr__pfet_01v8      w=0.42 l
 Xup_l     cmp_l     cmp_b      vddl  vddl  sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42  ps=1.42   $ weak, a pull-down wins
 Xbuf_p    cmp_out   cmp_b      vddl  vddl  sky130_fd_pr__pfet_01v8      w=1    l=0.25 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ at l=0.15 it leaks 0.2 uA at ff_hot
 Xbuf_n    cmp_out   cmp_b      vss   vss   sky130_fd_pr__nfet_01v8      w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88  ps=1.88
-
-* wire loads
-* Estimates for short met1/met2 routes inside the block at about 0.1 fF/um.
-Cwire_a      node_a   vss   2f
-Cwire_b      node_b   vss   2f
-Cwire_tail   tail     vss   3f
-Cwire_out    out_h    vss   1f
-Cwire_outb   outb_h   vss   1f
-Cwire_mirror mirror   vss   1f
 
 .ends comparator

@@ -1,0 +1,373 @@
+# ------------------------------------------------------------------------------
+# comparator.tcl  draws the comparator
+# ------------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/comparator.tcl
+# Writes build/layout/comparator.gds, its cells in build/layout/comparator/.
+# The level_shifter tile is read from its GDS, as in clock_driver.tcl.
+# Coordinates are in um; x grows to the right, y upwards. One row of devices
+# lies on y = 0, the input quad at its left end, under a channel of tracks.
+
+source [file join [file dirname [file normalize [info script]]] paint.tcl]
+
+drc off
+snap internal
+set out build/layout/comparator
+file delete -force $out
+file mkdir $out
+cd $out
+gds read ../level_shifter.gds
+load level_shifter
+select top cell
+set tile_box [box values]
+load comparator -force
+
+# ---- row and tracks ------------------------------------------------------------
+# The output path's nets run in narrow tracks just over its short devices,
+# because every fF on out_h slows the decision: out_h slews on the small
+# difference current of the mirror. The other nets run in the channel over
+# the tallest device. Nets on one y must not overlap in x (the tracks proc
+# checks it). fb and vref have no track: they rise from the quad straight to
+# their pins, and no track reaches over the quad.
+
+set floor   -11.0
+set left    -2.0
+set track_y {}
+set track_reach {}
+foreach {nets y} {
+    {node_a mirror hyst} 2.4   outb_h 4.0   {node_b outd_h} 5.6
+    tail 11   pbias 12   activeb_h 13   active_h 14   {nbias cmp_b} 15
+    {bias_top cmp_l} 16   cmp_out 17   vddl 18   vdd 20} {
+    foreach net $nets { dict set track_y $net $y }
+}
+set track_w {vdd 2.0}
+foreach net {node_a node_b out_h mirror outb_h outd_h hyst} { dict set track_w $net 0.3 }
+
+# right-hand edge of the last item, and whether it has a well
+set cursor 0.0
+set walled 0
+
+# Moves the cursor past a 2 um gap, with a tap strip in it where a well is
+# on either side, and returns the x of an item of half width edge.
+proc advance {edge well {strip 1}} {
+    global cursor walled floor
+    if {$cursor > 0} {
+        if {$strip && ($well || $walled)} {
+            ptap [expr {$cursor + 0.75}] $floor [expr {$cursor + 1.25}] 9.0
+        }
+        set cursor [expr {$cursor + 2.0}]
+    }
+    set x [expr {$cursor + $edge}]
+    set cursor [expr {$cursor + 2 * $edge}]
+    set walled $well
+    return $x
+}
+
+# A device with its guard ring, w a finger's width. NMOS bodies drop to the
+# vss rail, PMOS bodies lead up to their supply; a drain on vss drops too.
+proc device {name device w l nf drain gate source body} {
+    global floor
+    set p [string match pfet* $device]
+    set hv [string match *g5v0d10v5 $device]
+    set half [expr {$nf * ($l + 0.29) / 2.0}]
+    set reach [expr {$half + ($hv ? 0.645 : 0.545) + ($p && $source ne $body ? 1.2 : 0.5) + 0.22}]
+    set well [expr {$half + ($p ? ($hv ? 1.145 : 0.835) : ($hv ? 0.995 : 0.835))}]
+    set x [advance [expr {max($reach, $well)}] $p]
+    set e [fet $name $device $x 0 $w $l $nf 0 [expr {$source eq $body}]]
+    if {$drain eq "vss"} {
+        lassign [dict get $e drain] xd yd
+        wire m1 0.3 $xd $yd $xd $floor
+    } else {
+        lead $drain {*}[dict get $e drain]
+    }
+    lead $gate {*}[dict get $e gate]
+    if {$source ne $body} { lead $source {*}[dict get $e source] }
+    if {$p} {
+        lead $body {*}[dict get $e body]
+    } else {
+        wire m1 0.4 $x [dict get $e bar] $x $floor
+    }
+    return $x
+}
+
+# ---- matched rows --------------------------------------------------------------
+# Six fingers of one generated device, D A B B A D: devices a and b of two
+# fingers each and a dummy at each end. The even stripes are the rail (the
+# guard ring's net). Drain a is on stripes 1 and 5, drain b on stripe 3;
+# on a tall device each joins its own metal 2 strap, on a short one drain b
+# leaves below the guard ring. A's gates are bridged in metal 2, B's in
+# metal 1, and the dummies' gates reach the guard ring in local
+# interconnect. Returns the exits.
+
+proc matched {name device w l gate_a gate_b drain_a drain_b rail {rail_side left} {flip 0} {strip 1}} {
+    global floor
+    set p [string match pfet* $device]
+    set tall [expr {$w >= 4}]
+    set s [expr {$flip ? -1 : 1}]
+    set nf 6
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$nf * $pitch / 2.0}]
+    set hw [expr {$half + 0.645}]
+    set well [expr {$half + ($p ? 1.145 : 0.995)}]
+    set far [expr {$rail_side eq "right" ? 1.6 : 0.8}]
+    set x [advance [expr {max($well, $hw + 0.5 + $far + 0.4)}] $p $strip]
+    if {$tall} {
+        place $name sky130_fd_pr__$device $x 0 0 w $w l $l nf $nf guard 1 botc 0 viagb 100 \
+            viasrc +20 viadrn +20
+    } else {
+        place $name sky130_fd_pr__$device $x 0 0 w $w l $l nf $nf guard 1 botc 0 viagb 100
+    }
+
+    set bot [expr {-$w / 2.0 - ($p ? 0.18 : 0.155)}]
+    set mid [expr {$bot + $w / 2.0}]
+    set gpad [expr {$bot + $w + ($p ? 0.205 : 0.16)}]
+    set bar [expr {$bot - 0.655}]
+    set ring [expr {$w / 2.0 + ($p ? 0.835 : 0.81)}]
+    set xr [expr {$x + $s * ($hw + 0.5)}]
+    set xy [expr {$xr + $s * $far}]
+    set ya [expr {$tall ? $bot + 0.8 : $mid}]
+    set yb [expr {$tall ? $bot + 2.3 : $bar - 0.6}]
+
+    # stripes
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$x + $s * ($i - $nf / 2.0) * $pitch}]
+        switch $i {
+            0 - 2 - 4 - 6 { wire m1 0.23 $sx $bar $sx [expr {$bot + 0.2}] }
+            1 - 5         { stripe_via $sx $ya }
+            3 {
+                if {$tall} {
+                    stripe_via $sx $yb
+                } else {
+                    rect m1 [expr {$sx - 0.13}] [expr {$bot - 0.39}] [expr {$sx + 0.13}] $bot
+                    stripe_via $sx [expr {$bot - 0.23}]
+                    wire m2 0.28 $sx [expr {$bot - 0.23}] $sx $yb
+                }
+                wire m2 0.28 $sx $yb $xy $yb
+                via via1 $xy $yb
+            }
+        }
+    }
+    wire m2 0.28 [expr {$x - $s * 2 * $pitch}] $ya $xr $ya
+    via via1 $xr $ya
+
+    # gates
+    set fx {}
+    for {set j 0} {$j < $nf} {incr j} { lappend fx [expr {$x + $s * ($j + 0.5 - $nf / 2.0) * $pitch}] }
+    foreach j {0 5} {
+        set f [lindex $fx $j]
+        rect li [expr {$f - 0.3}] [expr {$gpad + 0.03}] [expr {$f + 0.3}] [expr {$ring + 0.1}]
+    }
+    set yg [expr {$gpad + 0.115}]
+    via via1 [lindex $fx 1] $yg
+    via via1 [lindex $fx 4] $yg
+    wire m2 0.32 [lindex $fx 1] $yg [lindex $fx 4] $yg
+    rect m1 [lindex $fx 2] $gpad [lindex $fx 3] [expr {$gpad + 0.23}]
+
+    # rail
+    set exits [dict create x $x gate_a [list [lindex $fx 1] [expr {$gpad + 0.23}]] \
+        gate_b [list $x [expr {$gpad + 0.23}]] drain_a [list $xr $ya] drain_b [list $xy $yb] \
+        ring $ring]
+    if {$rail_side eq "right"} {
+        set xb [expr {$xr + $s * 0.8}]
+        wire m1 0.23 $x $bar [expr {$xb + $s * 0.15}] $bar
+        dict set exits rail [list $xb $bar]
+    } elseif {$p} {
+        set xb [expr {$x - $s * ($hw + 0.5)}]
+        wire m1 0.23 [expr {$xb - $s * 0.15}] $bar $x $bar
+        dict set exits rail [list $xb $bar]
+    } else {
+        wire m1 0.4 $x $bar $x $floor
+    }
+
+    foreach {key net} [list gate_a $gate_a gate_b $gate_b drain_a $drain_a drain_b $drain_b rail $rail] {
+        if {$net ne "" && [dict exists $exits $key]} { lead $net {*}[dict get $exits $key] }
+    }
+    return $exits
+}
+
+# ---- input pair, loads and output mirror ---------------------------------------
+# The pair is one quad in the tail's n-well: Xin on fb (a), Xref on vref (b).
+# Its gates rise straight to the pins, so the quad's inputs get no lead. In
+# the other rows out_h is always the middle drain, so that the dummies and
+# the second stripe load the low-impedance side: node_b, mirror.
+
+set quad [matched pair pfet_g5v0d10v5 15 2.5 "" "" node_a node_b tail right]
+matched load nfet_g5v0d10v5 0.5 2 node_b node_a node_b node_a vss
+
+# ---- output node ---------------------------------------------------------------
+# out_h slews on the small difference current of the mirror, so every fF on
+# it slows the decision. The out and mirror rows face each other with their
+# out_h exits 2.8 um apart, joined under their rings, and out_off and the
+# first inverter sit in a short row below that join with their gates up.
+# The first inverter's output and body leave downwards in metal 2 and rise
+# beyond the mirror row. The out row's guard ring taps the gap, which has no
+# strip of its own.
+
+set out_row [matched out nfet_g5v0d10v5 1 2 node_b node_a mirror "" vss]
+set mirror_row [matched mirror pfet_g5v0d10v5 0.8 2 mirror mirror mirror "" vdd left 1 0]
+lassign [dict get $out_row drain_b] xo yo
+lassign [dict get $mirror_row drain_b] xm ym
+set xg [expr {($xo + $xm) / 2.0}]
+set y0 -5.4
+set ydown {outb_h -8.0 vdd -9.4}
+
+# join of the two rows' out_h exits, and the first inverter's own exits
+proc down {net x y} {
+    global ydown
+    set yt [dict get $ydown $net]
+    wire m1 0.3 $x $y $x $yt
+    via via1 $x $yt
+}
+wire m2 0.28 $xo $yo $xm $yo
+wire m2 0.28 $xm $ym $xm $yo
+
+set off [fet out_off nfet_g5v0d10v5 [expr {$xg - 0.6}] $y0 0.42 0.5 1 0 1]
+lead activeb_h {*}[dict get $off gate]
+lassign [dict get $off drain] x y
+wire m1 0.3 $x $y $x $yo
+via via1 $x $yo
+foreach layer {m1 m2} {
+    rect $layer [expr {$x - 0.22}] [expr {$yo - 0.22}] [expr {$xm + 0.22}] [expr {$ym + 0.22}]
+}
+wire m1 0.4 [expr {$xg - 0.6}] [dict get $off bar] [expr {$xg - 0.6}] $floor
+
+set inv1_n [fet inv1_n nfet_g5v0d10v5 [expr {$xg - 3.6}] $y0 0.42 0.5 1 0 1]
+lassign [dict get $inv1_n gate] x y
+wire m1 0.3 $x $y $x $yo
+via via1 $x $yo
+down outb_h {*}[dict get $inv1_n drain]
+wire m1 0.4 [expr {$xg - 3.6}] [dict get $inv1_n bar] [expr {$xg - 3.6}] $floor
+
+set inv1_p [fet inv1_p pfet_g5v0d10v5 [expr {$xg + 3.4}] $y0 0.42 0.5 1 0 1]
+lassign [dict get $inv1_p gate] x y
+wire m1 0.3 $x $y $x $ym
+via via1 $x $ym
+down outb_h {*}[dict get $inv1_p drain]
+down vdd {*}[dict get $inv1_p body]
+
+# the inverter's output rises beside the mirror row's rail, which meets vdd
+lassign [dict get $mirror_row rail] xv yv
+wire m1 0.3 $xv $yv $xv [dict get $ydown vdd]
+via via1 $xv [dict get $ydown vdd]
+wire m2 0.3 [lindex [dict get $inv1_p body] 0] [dict get $ydown vdd] $xv [dict get $ydown vdd]
+set xrise [expr {$cursor + 0.3}]
+wire m2 0.3 [lindex [dict get $inv1_n drain] 0] [dict get $ydown outb_h] $xrise [dict get $ydown outb_h]
+via via1 $xrise [dict get $ydown outb_h]
+lead outb_h $xrise [dict get $ydown outb_h]
+
+# ---- hysteresis and the down shifter -------------------------------------------
+
+device hyst_on  pfet_g5v0d10v5 0.42 0.5 1 node_b  outb_h    hyst vdd
+device inv2_p   pfet_g5v0d10v5 1    0.5 1 outd_h  outb_h    vdd  vdd
+device inv2_n   nfet_g5v0d10v5 0.5  0.5 1 outd_h  outb_h    vss  vss
+device down_l   nfet_g5v0d10v5 1    0.5 1 cmp_l   outb_h    vss  vss
+device hyst_off pfet_g5v0d10v5 0.42 0.5 1 vss     outd_h    hyst vdd
+device hyst     pfet_g5v0d10v5 0.5  5   1 hyst    pbias     vdd  vdd
+device down_b   nfet_g5v0d10v5 1    0.5 1 cmp_b   outd_h    vss  vss
+
+# ---- vddl output ---------------------------------------------------------------
+
+device up_l  pfet_01v8 0.42 0.25 1 cmp_l   cmp_b vddl vddl
+device up_b  pfet_01v8 0.42 0.25 1 cmp_b   cmp_l vddl vddl
+device buf_p pfet_01v8 1    0.25 1 cmp_out cmp_b vddl vddl
+device buf_n nfet_01v8 0.65 0.25 1 cmp_out cmp_b vss  vss
+
+# ---- enable shifter ------------------------------------------------------------
+
+set edge [expr {[lindex $tile_box 2] / 200.0}]
+set shift_x [advance $edge 0]
+box 0 0 0 0
+getcell level_shifter
+identify shift
+move to [expr {[u $shift_x] + [lindex $tile_box 0]}] [lindex $tile_box 1]
+select clear
+rect m1 [expr {$shift_x - $edge + 0.2}] [expr {$floor - 0.5}] [expr {$shift_x + $edge - 0.2}] -4.0
+foreach {net px} {active_h 3.0 activeb_h -4.4 vdd 0.0 vddl 1.0} {
+    lead3 $net [expr {$shift_x + $px}] 10.5
+}
+
+# ---- bias ----------------------------------------------------------------------
+
+device bias_sw   pfet_g5v0d10v5 1   0.5 1 bias_top activeb_h vdd vdd
+device bias_off  nfet_g5v0d10v5 0.5 0.5 1 nbias    activeb_h vss vss
+device bias_d    nfet_g5v0d10v5 2   4   1 nbias    nbias     vss vss
+device pbias_n   nfet_g5v0d10v5 2   4   1 pbias    nbias     vss vss
+device pbias_d   pfet_g5v0d10v5 2   2   1 pbias    pbias     vdd vdd
+device pbias_off pfet_g5v0d10v5 0.5 0.5 1 pbias    active_h  vdd vdd
+device tail      pfet_g5v0d10v5 18  2   2 tail     pbias     vdd vdd
+
+# The four 550 um pieces are 20 units each, in series from bias_top to
+# nbias, both ends at the bottom. Each unit adds a head of about 0.7 kOhm
+# and 0.25 um of effective length, 3.3% on the whole string.
+set units  80
+set unit_l 27.5
+set res_pitch 0.83
+set res_half [expr {($units - 1) / 2.0 * $res_pitch + 0.825}]
+set res_y [expr {$floor + 0.5 + $unit_l / 2.0 + 2.73}]
+set res_x [advance [expr {$res_half + 0.5}] 0]
+place string sky130_fd_pr__res_high_po_0p35 $res_x $res_y 0 \
+    w 0.35 l $unit_l nx $units viagb 100 viagt 100
+proc column_x {c} {
+    global res_x res_pitch units
+    return [expr {$res_x + ($c - ($units - 1) / 2.0) * $res_pitch}]
+}
+set head [expr {$unit_l / 2.0}]
+for {set c 0} {$c < $units - 1} {incr c} {
+    set y [expr {$c % 2 ? $res_y - $head - 2.0 : $res_y + $head + 1.6}]
+    rect m1 [expr {[column_x $c] - 0.125}] $y [expr {[column_x [expr {$c + 1}]] + 0.125}] [expr {$y + 0.4}]
+}
+foreach {net c} [list bias_top 0 nbias [expr {$units - 1}]] {
+    set x [column_x $c]
+    set y [expr {$res_y - $head - 1.0}]
+    stack via1 via2 $x $y
+    lead3 $net $x $y
+}
+set ring_bottom [expr {$res_y - $head - 2.645}]
+rect m1 [expr {$res_x - 1.0}] $floor [expr {$res_x + 1.0}] $ring_bottom
+
+# ---- pins, shields, tracks and the substrate ring ------------------------------
+
+set right [expr {$cursor + 2.0}]
+set top   [expr {max(23.5, $res_y + $head + 2.73 + 2.0)}]
+
+# inputs straight up from the quad, a vss shield on either side of each
+set xa [lindex [dict get $quad gate_a] 0]
+set xb [lindex [dict get $quad gate_b] 0]
+set ya [lindex [dict get $quad gate_a] 1]
+foreach {net x} [list fb $xa vref $xb] {
+    wire m1 0.3 $x $ya $x [expr {$top - 2.2}]
+    stack via1 via2 $x [expr {$top - 2.2}]
+    wire m3 0.4 $x [expr {$top - 2.2}] $x $top
+    pin $net m3 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top
+}
+set shield_y [expr {[dict get $quad ring] + 1.0}]
+foreach x [list [expr {$xa - 1.6}] [expr {($xa + $xb) / 2.0}] [expr {$xb + 1.6}]] {
+    wire m1 0.4 $x $shield_y $x [expr {$top - 1.0}]
+}
+
+# supplies and the enable over the shifter, the output beside it
+set x [expr {$shift_x - 3.0}]
+wire m3 0.4 $x 10.5 $x $top
+pin active m3 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top
+foreach {net x} [list vddl [expr {$shift_x + 5.0}] cmp_out [expr {$shift_x - 6.0}]] {
+    lead3 $net $x $top
+    pin $net m3 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top
+}
+set yv [dict get $track_y vdd]
+set xv [expr {$shift_x + 8.0}]
+rect m3 [expr {$xv - 1.0}] [expr {$yv - 1.0}] [expr {$xv + 1.0}] $top
+rect via2 [expr {$xv - 0.9}] [expr {$yv - 0.9}] [expr {$xv + 0.9}] [expr {$yv + 0.9}]
+dict lappend track_reach vdd [expr {$xv - 0.7}] [expr {$xv + 0.7}]
+pin vdd m3 [expr {$xv - 1.0}] [expr {$top - 1.0}] [expr {$xv + 1.0}] $top
+
+tracks
+
+# ring, its bottom side doubled by the vss rail in metal 2
+pring $left [expr {$floor - 1.0}] $right [expr {$top - 1.0}] 0.6 1.0
+rect m2 $left [expr {$floor - 4.0}] $right $floor
+rect via1 [expr {$left + 0.3}] [expr {$floor - 0.8}] [expr {$right - 0.3}] [expr {$floor - 0.2}]
+pin vss m2 $left [expr {$floor - 4.0}] $right [expr {$floor - 3.0}]
+
+select top cell
+writeall force
+gds write ../comparator.gds
+quit -noprompt
