@@ -5,7 +5,8 @@
 # Writes build/layout/comparator.gds, its cells in build/layout/comparator/.
 # The level_shifter tile is read from its GDS, as in clock_driver.tcl.
 # Coordinates are in um; x grows to the right, y upwards. One row of devices
-# lies on y = 0, the input quad at its left end, under a channel of tracks.
+# lies on y = 0, the input quad at its left end, under a channel of tracks;
+# the output stage stands in a column across the row.
 
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
@@ -29,18 +30,18 @@ load comparator -force
 # checks it). fb and vref have no track: they rise from the quad straight to
 # their pins, and no track reaches over the quad.
 
-set floor   -11.0
+set floor   -14.0
 set left    -2.0
 set track_y {}
 set track_reach {}
 foreach {nets y} {
-    {node_a mirror hyst} 2.4   outb_h 4.0   {node_b outd_h} 5.6
+    {node_a hyst} 2.4   outb_h 4.0   node_b 5.6   outd_h 7.2
     tail 11   pbias 12   activeb_h 13   active_h 14   {nbias cmp_b} 15
     {bias_top cmp_l} 16   cmp_out 17   vddl 18   vdd 20} {
     foreach net $nets { dict set track_y $net $y }
 }
 set track_w {vdd 2.0}
-foreach net {node_a node_b out_h mirror outb_h outd_h hyst} { dict set track_w $net 0.3 }
+foreach net {node_a node_b outb_h outd_h hyst} { dict set track_w $net 0.3 }
 
 # right-hand edge of the last item, and whether it has a well
 set cursor 0.0
@@ -51,7 +52,7 @@ set walled 0
 proc advance {edge well {strip 1}} {
     global cursor walled floor
     if {$cursor > 0} {
-        if {$strip && ($well || $walled)} {
+        if {$strip == 2 || ($strip && ($well || $walled))} {
             ptap [expr {$cursor + 0.75}] $floor [expr {$cursor + 1.25}] 9.0
         }
         set cursor [expr {$cursor + 2.0}]
@@ -94,34 +95,45 @@ proc device {name device w l nf drain gate source body} {
 # fingers each and a dummy at each end. The even stripes are the rail (the
 # guard ring's net). Drain a is on stripes 1 and 5, drain b on stripe 3;
 # on a tall device each joins its own metal 2 strap, on a short one drain b
-# leaves below the guard ring. A's gates are bridged in metal 2, B's in
+# drops below the stripe in metal 2 and, unless the caller routes it, runs
+# under the guard ring to an exit. A's gates are bridged in metal 2, B's in
 # metal 1, and the dummies' gates reach the guard ring in local
-# interconnect. Returns the exits.
+# interconnect. Where both gates and drain a are one net (a diode) they are
+# joined inside the row. Options: -side (rail exit: left, right or none),
+# -flip, -strip 0 (no tap strip before it), -at {x y} (placed there, not
+# in the row), -route 0 (drain b left at its stripe). Returns the exits.
 
-proc matched {name device w l gate_a gate_b drain_a drain_b rail {rail_side left} {flip 0} {strip 1}} {
+proc matched {name device w l gate_a gate_b drain_a drain_b rail args} {
     global floor
+    set opt [dict merge {-side left -flip 0 -strip 1 -at {} -route 1} $args]
     set p [string match pfet* $device]
     set tall [expr {$w >= 4}]
-    set s [expr {$flip ? -1 : 1}]
+    set s [expr {[dict get $opt -flip] ? -1 : 1}]
+    set side [dict get $opt -side]
     set nf 6
     set pitch [expr {$l + 0.29}]
     set half [expr {$nf * $pitch / 2.0}]
     set hw [expr {$half + 0.645}]
     set well [expr {$half + ($p ? 1.145 : 0.995)}]
-    set far [expr {$rail_side eq "right" ? 1.6 : 0.8}]
-    set x [advance [expr {max($well, $hw + 0.5 + $far + 0.4)}] $p $strip]
+    set far [expr {$side eq "right" ? 1.6 : 0.8}]
+    if {[llength [dict get $opt -at]]} {
+        lassign [dict get $opt -at] x yc
+    } else {
+        set x [advance [expr {max($well, $hw + 0.5 + $far + 0.4)}] $p [dict get $opt -strip]]
+        set yc 0.0
+    }
     if {$tall} {
-        place $name sky130_fd_pr__$device $x 0 0 w $w l $l nf $nf guard 1 botc 0 viagb 100 \
+        place $name sky130_fd_pr__$device $x $yc 0 w $w l $l nf $nf guard 1 botc 0 viagb 100 \
             viasrc +20 viadrn +20
     } else {
-        place $name sky130_fd_pr__$device $x 0 0 w $w l $l nf $nf guard 1 botc 0 viagb 100
+        place $name sky130_fd_pr__$device $x $yc 0 w $w l $l nf $nf guard 1 botc 0 viagb 100
     }
 
-    set bot [expr {-$w / 2.0 - ($p ? 0.18 : 0.155)}]
+    set bot [expr {$yc - $w / 2.0 - ($p ? 0.18 : 0.155)}]
     set mid [expr {$bot + $w / 2.0}]
     set gpad [expr {$bot + $w + ($p ? 0.205 : 0.16)}]
     set bar [expr {$bot - 0.655}]
-    set ring [expr {$w / 2.0 + ($p ? 0.835 : 0.81)}]
+    set ring [expr {$yc + $w / 2.0 + ($p ? 0.835 : 0.81)}]
     set xr [expr {$x + $s * ($hw + 0.5)}]
     set xy [expr {$xr + $s * $far}]
     set ya [expr {$tall ? $bot + 0.8 : $mid}]
@@ -131,7 +143,7 @@ proc matched {name device w l gate_a gate_b drain_a drain_b rail {rail_side left
     for {set i 0} {$i <= $nf} {incr i} {
         set sx [expr {$x + $s * ($i - $nf / 2.0) * $pitch}]
         switch $i {
-            0 - 2 - 4 - 6 { wire m1 0.23 $sx $bar $sx [expr {$bot + 0.2}] }
+            0 - 2 - 4 - 6 { wire m1 0.23 $sx $bar $sx [expr {$bot + ($tall ? 0.2 : 0)}] }
             1 - 5         { stripe_via $sx $ya }
             3 {
                 if {$tall} {
@@ -139,10 +151,12 @@ proc matched {name device w l gate_a gate_b drain_a drain_b rail {rail_side left
                 } else {
                     rect m1 [expr {$sx - 0.13}] [expr {$bot - 0.39}] [expr {$sx + 0.13}] $bot
                     stripe_via $sx [expr {$bot - 0.23}]
-                    wire m2 0.28 $sx [expr {$bot - 0.23}] $sx $yb
                 }
-                wire m2 0.28 $sx $yb $xy $yb
-                via via1 $xy $yb
+                if {[dict get $opt -route]} {
+                    if {!$tall} { wire m2 0.28 $sx [expr {$bot - 0.23}] $sx $yb }
+                    wire m2 0.28 $sx $yb $xy $yb
+                    via via1 $xy $yb
+                }
             }
         }
     }
@@ -161,20 +175,25 @@ proc matched {name device w l gate_a gate_b drain_a drain_b rail {rail_side left
     via via1 [lindex $fx 4] $yg
     wire m2 0.32 [lindex $fx 1] $yg [lindex $fx 4] $yg
     rect m1 [lindex $fx 2] $gpad [lindex $fx 3] [expr {$gpad + 0.23}]
+    if {$gate_a eq $gate_b && $gate_a eq $drain_a} {
+        via via1 [lindex $fx 2] $yg
+        wire m2 0.28 [lindex $fx 4] $ya [lindex $fx 4] $yg
+        lassign {"" "" ""} gate_a gate_b drain_a
+    }
 
     # rail
     set exits [dict create x $x gate_a [list [lindex $fx 1] [expr {$gpad + 0.23}]] \
         gate_b [list $x [expr {$gpad + 0.23}]] drain_a [list $xr $ya] drain_b [list $xy $yb] \
-        ring $ring]
-    if {$rail_side eq "right"} {
+        stripe_b [list $x [expr {$bot - 0.23}]] bar $bar hw $hw ring $ring]
+    if {$side eq "right"} {
         set xb [expr {$xr + $s * 0.8}]
         wire m1 0.23 $x $bar [expr {$xb + $s * 0.15}] $bar
         dict set exits rail [list $xb $bar]
-    } elseif {$p} {
+    } elseif {$side eq "left" && $p} {
         set xb [expr {$x - $s * ($hw + 0.5)}]
         wire m1 0.23 [expr {$xb - $s * 0.15}] $bar $x $bar
         dict set exits rail [list $xb $bar]
-    } else {
+    } elseif {$side eq "left"} {
         wire m1 0.4 $x $bar $x $floor
     }
 
@@ -190,78 +209,100 @@ proc matched {name device w l gate_a gate_b drain_a drain_b rail {rail_side left
 # the other rows out_h is always the middle drain, so that the dummies and
 # the second stripe load the low-impedance side: node_b, mirror.
 
-set quad [matched pair pfet_g5v0d10v5 15 2.5 "" "" node_a node_b tail right]
+set quad [matched pair pfet_g5v0d10v5 15 2.5 "" "" node_a node_b tail -side right]
 matched load nfet_g5v0d10v5 0.5 2 node_b node_a node_b node_a vss
 
 # ---- output node ---------------------------------------------------------------
 # out_h slews on the small difference current of the mirror, so every fF on
-# it slows the decision. The out and mirror rows face each other with their
-# out_h exits 2.8 um apart, joined under their rings, and out_off and the
-# first inverter sit in a short row below that join with their gates up.
-# The first inverter's output and body leave downwards in metal 2 and rise
-# beyond the mirror row. The out row's guard ring taps the gap, which has no
-# strip of its own.
+# it slows the decision. The out row stands over the mirror row with their
+# middle stripes (out_h) on one x, joined in metal 3. out_off and the first
+# inverter sit in a short row under the mirror row with their gates up to
+# the out_h line. Their other nets leave in metal 2 lines to risers on the
+# column's right, beside the rows' mirror join and the mirror row's vdd.
+# The out row's guard ring reaches the tap strip on the column's left.
 
-set out_row [matched out nfet_g5v0d10v5 1 2 node_b node_a mirror "" vss]
-set mirror_row [matched mirror pfet_g5v0d10v5 0.8 2 mirror mirror mirror "" vdd left 1 0]
-lassign [dict get $out_row drain_b] xo yo
-lassign [dict get $mirror_row drain_b] xm ym
-set xg [expr {($xo + $xm) / 2.0}]
-set y0 -5.4
-set ydown {outb_h -8.0 vdd -9.4}
+set hw_out [expr {3 * 2.29 + 0.645}]
+set xc [advance [expr {$hw_out + 4.7}] 1 2]
+set strip_x [expr {$xc - $hw_out - 4.7 - 2.0 + 1.0}]
+set ym  -4.2
+set y0  -9.5
+set yh  -7.3
+set ya  -8.5
+set ydown {outb_h -12.0 vdd -13.0}
 
-# join of the two rows' out_h exits, and the first inverter's own exits
-proc down {net x y} {
+set out_row [matched out nfet_g5v0d10v5 1 2 node_b node_a "" "" vss \
+    -side none -at [list $xc 0.0] -route 0]
+set mirror_row [matched mirror pfet_g5v0d10v5 0.8 2 mirror mirror mirror "" vdd \
+    -side right -at [list $xc $ym] -route 0]
+wire m1 0.23 $strip_x [dict get $out_row bar] $xc [dict get $out_row bar]
+
+# out_h: out row's stripe down in metal 3, mirror row's in metal 2 to the line
+lassign [dict get $out_row stripe_b] x y
+wire m2 0.28 $x $y $x [expr {$y - 0.17}]
+via via2 $x [expr {$y - 0.17}]
+lassign [dict get $mirror_row stripe_b] x ys
+wire m2 0.28 $x $ys $x $yh
+via via2 $x [expr {$ys - 0.6}]
+wire m3 0.3 $x [expr {$y - 0.17}] $x [expr {$ys - 0.6}]
+wire m2 0.28 [expr {$xc - 3.6}] $yh [expr {$xc + 3.4}] $yh
+
+# mirror: the two rows' drain a exits, one above the other
+lassign [dict get $out_row drain_a] x y1
+lassign [dict get $mirror_row drain_a] x y2
+wire m1 0.3 $x $y2 $x $y1
+
+proc drop_to {net x y} {
     global ydown
     set yt [dict get $ydown $net]
     wire m1 0.3 $x $y $x $yt
     via via1 $x $yt
 }
-wire m2 0.28 $xo $yo $xm $yo
-wire m2 0.28 $xm $ym $xm $yo
-
-set off [fet out_off nfet_g5v0d10v5 [expr {$xg - 0.6}] $y0 0.42 0.5 1 0 1]
-lead activeb_h {*}[dict get $off gate]
-lassign [dict get $off drain] x y
-wire m1 0.3 $x $y $x $yo
-via via1 $x $yo
-foreach layer {m1 m2} {
-    rect $layer [expr {$x - 0.22}] [expr {$yo - 0.22}] [expr {$xm + 0.22}] [expr {$ym + 0.22}]
+proc up_to {x y yt} {
+    wire m1 0.3 $x $y $x $yt
+    via via1 $x $yt
 }
-wire m1 0.4 [expr {$xg - 0.6}] [dict get $off bar] [expr {$xg - 0.6}] $floor
 
-set inv1_n [fet inv1_n nfet_g5v0d10v5 [expr {$xg - 3.6}] $y0 0.42 0.5 1 0 1]
-lassign [dict get $inv1_n gate] x y
-wire m1 0.3 $x $y $x $yo
-via via1 $x $yo
-down outb_h {*}[dict get $inv1_n drain]
-wire m1 0.4 [expr {$xg - 3.6}] [dict get $inv1_n bar] [expr {$xg - 3.6}] $floor
+set off [fet out_off nfet_g5v0d10v5 [expr {$xc - 0.6}] $y0 0.42 0.5 1 0 1]
+up_to {*}[dict get $off gate] $ya
+up_to {*}[dict get $off drain] $yh
+wire m1 0.4 [expr {$xc - 0.6}] [dict get $off bar] [expr {$xc - 0.6}] $floor
 
-set inv1_p [fet inv1_p pfet_g5v0d10v5 [expr {$xg + 3.4}] $y0 0.42 0.5 1 0 1]
-lassign [dict get $inv1_p gate] x y
-wire m1 0.3 $x $y $x $ym
-via via1 $x $ym
-down outb_h {*}[dict get $inv1_p drain]
-down vdd {*}[dict get $inv1_p body]
+set inv1_n [fet inv1_n nfet_g5v0d10v5 [expr {$xc - 3.6}] $y0 0.42 0.5 1 0 1]
+up_to {*}[dict get $inv1_n gate] $yh
+drop_to outb_h {*}[dict get $inv1_n drain]
+wire m1 0.4 [expr {$xc - 3.6}] [dict get $inv1_n bar] [expr {$xc - 3.6}] $floor
 
-# the inverter's output rises beside the mirror row's rail, which meets vdd
+set inv1_p [fet inv1_p pfet_g5v0d10v5 [expr {$xc + 3.4}] $y0 0.42 0.5 1 0 1]
+up_to {*}[dict get $inv1_p gate] $yh
+drop_to outb_h {*}[dict get $inv1_p drain]
+drop_to vdd {*}[dict get $inv1_p body]
+
+# risers on the right: vdd (the mirror row's rail), outb_h, activeb_h
 lassign [dict get $mirror_row rail] xv yv
 wire m1 0.3 $xv $yv $xv [dict get $ydown vdd]
 via via1 $xv [dict get $ydown vdd]
 wire m2 0.3 [lindex [dict get $inv1_p body] 0] [dict get $ydown vdd] $xv [dict get $ydown vdd]
-set xrise [expr {$cursor + 0.3}]
-wire m2 0.3 [lindex [dict get $inv1_n drain] 0] [dict get $ydown outb_h] $xrise [dict get $ydown outb_h]
-via via1 $xrise [dict get $ydown outb_h]
-lead outb_h $xrise [dict get $ydown outb_h]
+set xo [expr {$xv + 1.2}]
+wire m2 0.3 [lindex [dict get $inv1_n drain] 0] [dict get $ydown outb_h] $xo [dict get $ydown outb_h]
+via via1 $xo [dict get $ydown outb_h]
+lead outb_h $xo [dict get $ydown outb_h]
+set xa [expr {$xv + 2.8}]
+wire m2 0.3 [expr {$xc - 0.6}] $ya $xa $ya
+via via1 $xa $ya
+lead activeb_h $xa $ya
 
 # ---- hysteresis and the down shifter -------------------------------------------
+# The hysteresis current is 0.11 uA, so the three devices on its node stand
+# together on one short track. Each fF there holds back the steered current
+# by about 9 us per volt of swing, and 6.5 fF removed the hysteresis at
+# ss_cold.
 
+device hyst     pfet_g5v0d10v5 0.5  5   1 hyst    pbias     vdd  vdd
 device hyst_on  pfet_g5v0d10v5 0.42 0.5 1 node_b  outb_h    hyst vdd
+device hyst_off pfet_g5v0d10v5 0.42 0.5 1 vss     outd_h    hyst vdd
 device inv2_p   pfet_g5v0d10v5 1    0.5 1 outd_h  outb_h    vdd  vdd
 device inv2_n   nfet_g5v0d10v5 0.5  0.5 1 outd_h  outb_h    vss  vss
 device down_l   nfet_g5v0d10v5 1    0.5 1 cmp_l   outb_h    vss  vss
-device hyst_off pfet_g5v0d10v5 0.42 0.5 1 vss     outd_h    hyst vdd
-device hyst     pfet_g5v0d10v5 0.5  5   1 hyst    pbias     vdd  vdd
 device down_b   nfet_g5v0d10v5 1    0.5 1 cmp_b   outd_h    vss  vss
 
 # ---- vddl output ---------------------------------------------------------------
