@@ -35,7 +35,7 @@ set left    -2.0
 set track_y {}
 set track_reach {}
 foreach {nets y} {
-    {node_a hyst} 2.4   outb_h 4.0   node_b 5.6   outd_h 7.2
+    {node_a hyst} 2.4   outb_h 4.0   outd_h 5.6   node_b 8.0
     tail 11   pbias 12   activeb_h 13   active_h 14   {nbias cmp_b} 15
     {bias_top cmp_l} 16   cmp_out 17   vddl 18   vdd 20} {
     foreach net $nets { dict set track_y $net $y }
