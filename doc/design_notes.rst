@@ -704,6 +704,169 @@ signoff/demand_boost.toml model --corner tt`, same tree) now fits trip levels
 of 8.958 and 8.935 V and gives a wake-up of 3.55 us and a ripple of 70.4 mV,
 against 3.55 us and 70.3 mV in 9.2.
 
+3.9 Comparator layout
+---------------------
+
+`layout/comparator.tcl` (make layout) draws the comparator from the kit's
+generators as one row of devices under a channel of metal 2 tracks, with its
+own level_shifter tile read from build/layout/level_shifter.gds. The block is
+289.8 x 41.5 um, 12025 um2 (comparator.area_um2, `signoff run
+signoff/comparator.toml`, commit fcc7ebc).
+
+The input pair is one generated pfet_g5v0d10v5 of six 15 x 2.5 um fingers
+in the order D A B B A D, Xin (fb) on fingers 1 and 4 and Xref (vref) on 2
+and 3, so the two devices share their centroid. The shared middle stripes are
+the tail, node_b is the centre stripe and node_a the two outer drain
+stripes. The dummies' gates and outer stripes sit on the tail, so each is an
+off device on node_a. The generator's guard ring ties the pair's own n-well to
+the tail. Metal 1 and its contacts cover only the lower fifth of each
+stripe, which took 2 fF off node_a. fb and vref rise from the quad straight to
+their pins in metal 1, with a vss shield in metal 1 on either side and no
+track beneath them.
+
+The diode loads and the output mirrors are matched rows of the same form,
+six fingers with a dummy at each end and the two devices interleaved A B B A.
+The load row has fingers of 0.5 x 2 um, the out row of 1 x 2 um and the
+mirror row of 0.8 x 2 um. In the out and mirror rows out_h is the centre
+stripe, so the dummies and the second drain stripe load mirror instead. The
+out row stands directly over the mirror row, with their
+out_h stripes on one x joined in metal 3 and their mirror drains joined
+beside them. out_off and the first inverter stand under the mirror row, the
+inverter's gates and out_off's drain on a 7 um out_h line. The mirror row's gates are joined to
+its diode drain inside the row. Every other device keeps its generator's
+guard ring in the row, NMOS rings dropping to the vss rail and PMOS bodies
+rising to their supply.
+
+The substrate ring is tap with its p+ implant, 0.6 um wide with a 1 um
+bottom side over a 4 um metal 2 vss rail, tied in metal 1 all round. Every
+gap beside a well in the row holds a 0.5 um tap strip, and the short row's
+n-well stands between NMOS guard rings, which are substrate taps too. Every
+diffusion thus lies within about 2 um of a tap of its own kind, against the
+15 um of rules LU.2 and LU.3. The 1.8 V devices of
+the output latch have wells of their own on vddl, separated from the 5 V
+wells by such strips, and the level shifter tile keeps its own. Every 5 V PMOS
+is in its generator's n-well on its body net: vdd, or the tail for the pair.
+The bias string is 80 res_high_po units of 0.35 x 27.5 um in series, 20 for
+each 550 um piece of the schematic, inside the generator's p+ guard ring.
+
+The next table gives where each port is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Drawn
+   * - fb, vref
+     - metal 3, 0.4 um, top edge over the quad
+   * - active, vddl, cmp_out
+     - metal 3, 0.4 um, top edge over the level shifter tile
+   * - vdd
+     - metal 3, 2 um, top edge beside the level shifter tile
+   * - vss
+     - metal 2 rail, 4 um, along the bottom edge
+
+The schematic (spice/comparator.spice) holds only drawn devices. The
+parasitic well diode Xpair_nw and the six wire estimates are gone, and the
+eight dummies (two each on the pair, the load, out and mirror rows) are
+listed, since they are not shorted and LVS counts them. No other device or
+size changed.
+
+The next table gives the drawn comparator's figures beside its schematic's,
+from bench cmp_delay at commit fcc7ebc: extracted from `signoff sim -j 3
+--corner tt,ss_cold,ff_hot --out build/run_cmp signoff/comparator.toml
+cmp_delay`, schematic from the same command with `--schematic`. Delays are at
+1, 2, 5 and 10 mV of overdrive. The schematic of commit 6f8e3fb, which still
+held the wire estimates, gave 13.0, 14.5 and 12.0 ns at 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - View
+     - Offset (mV)
+     - Hysteresis (mV)
+     - Delays (ns)
+     - Active (uA)
+   * - tt
+     - schematic
+     - 0.17
+     - 1.50
+     - 24.0, 18.0, 12.0, 9.0
+     - 42.3
+   * - tt
+     - extracted
+     - -0.53
+     - 1.32
+     - 46.3, 33.4, 21.1, 15.0
+     - 38.0
+   * - ss_cold
+     - schematic
+     - 0.77
+     - 1.55
+     - 27.5, 20.5, 13.5, 9.5
+     - 30.7
+   * - ss_cold
+     - extracted
+     - 0.30
+     - 0.55
+     - 31.0, 23.4, 15.8, 11.7
+     - 32.6
+   * - ff_hot
+     - schematic
+     - -0.50
+     - 1.58
+     - 21.0, 16.5, 11.5, 8.5
+     - 58.4
+   * - ff_hot
+     - extracted
+     - -1.77
+     - 1.13
+     - 42.1, 31.6, 20.7, 15.0
+     - 54.1
+
+The delay row of signoff/comparator.toml (at most 20 ns at 5 mV) is missed
+at tt and ff_hot, and `signoff run signoff/comparator.toml` ends with SIGNOFF
+FAIL while DRC, LVS and extraction pass. At tt the supply current is 4.3 uA
+lower extracted. The kit's res_high_po_0p35 model and the 76 extra unit heads
+raise the string's resistance, which accounts for 1.4 uA of it (a scratch
+copy of the extracted netlist with the schematic's four resistors). At
+ss_cold the extracted current is 1.8 uA higher, which was not investigated.
+
+Three design failures were met while drawing it. The first drawn comparator put every device in one row and every net on a
+track above the tallest device. Its delay at 5 mV was 49.0 ns at tt (`signoff
+sim -j 1 --corner tt signoff/comparator.toml cmp_delay`, working tree after
+commit 6f8e3fb), with 8.9 fF from out_h to vss and 4.0 fF to mirror in the
+extraction, against the 1 fF the schematic assumed. out_h slews on the small
+difference current of the output mirror, so each fF on it costs about 1.3 ns.
+With every extracted capacitance removed from that netlist the delay was
+11.5 ns, and 20.0 ns with only those on out_h removed (scratch copies run in
+ngspice). The output path now has low tracks of its own, the out row stands
+over the mirror row and the first inverter and out_off sit under them, which
+brought out_h to 4.2 fF and the delay to 21.1 ns (commit fcc7ebc). The
+rest is spread over node_a and node_b (18 and 21 fF, worth about 4.5 ns
+together), outb_h (12 fF, about 4 ns) and mirror (8 fF, about 1.5 ns), each
+figure from removing that net's capacitance from the tt netlist of commit
+6a3e2a0 (22.1 ns) in a scratch copy. This stays
+open. A compact two-dimensional placement of the pair, loads and output stage
+might recover 1 to 3 ns (an estimate, not drawn), and beyond that the output
+stage or the limit must change.
+
+With the output stage moved, the hysteresis at ss_cold became -0.18 mV and
+the output chattered on the slow ramps (working tree after commit fa0b68f).
+The hysteresis current is 0.11 uA, and its node carried 6.5 fF of track and
+leads coupled to outb_h and outd_h, so the steered current lagged the output
+by tens of microseconds. Without that capacitance the same netlist gave
+1.47 mV. The three devices on the node now stand together on one short
+track (3.4 fF), which gave 0.89 mV (commit 6a3e2a0). Moving node_b's track
+away from outb_h then saved 1 ns of delay but left 0.55 mV at ss_cold
+(commit fcc7ebc).
+
+Magic's full rules found three kinds of error on the way. Two vias of out_h
+0.46 um apart left notches in metal 1 and metal 2, now painted over. The
+first inverter's n-well stood 1.8 um from the mirror row's, against the
+2.0 um of nwell.8 for 5 V wells, so the short row moved down. A metal 3 L
+made of two centred wires left a notch narrower than 0.3 um at its corner.
+
 4. Benches
 ==========
 

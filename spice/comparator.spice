@@ -42,6 +42,8 @@ Xpair_dr  node_a    tail       tail  tail  sky130_fd_pr__pfet_g5v0d10v5 w=15   l
 * inverter's threshold and the systematic offset stays under 1 mV.
 Xload_a   node_a    node_a     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.54  as=0.54  pd=3.08  ps=3.08
 Xload_b   node_b    node_b     vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=1    l=2    ad=0.54  as=0.54  pd=3.08  ps=3.08
+* The load, out and mirror rows are drawn like the pair, each with an off
+* dummy at either end on its outer drain.
 Xload_dl  node_b    vss        vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=2    ad=0.073 as=0.145 pd=0.79  ps=1.58   $ dummy
 Xload_dr  node_b    vss        vss   vss   sky130_fd_pr__nfet_g5v0d10v5 w=0.5  l=2    ad=0.073 as=0.145 pd=0.79  ps=1.58   $ dummy
 
