@@ -14,7 +14,7 @@ TEMP   ?=
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC     := magic -dnull -noconsole -rcfile $(MAGICRC)
 CORE_GDS  := build/layout/pump_core.gds
-BLOCKS    := pump_core level_shifter clock_driver divider
+BLOCKS    := pump_core level_shifter clock_driver comparator divider
 LAYOUTS   := $(BLOCKS:%=build/layout/%.gds)
 PLOTS     := $(BLOCKS:%=doc/%.png)
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -70,21 +70,28 @@ build/layout/clock_driver.gds: layout/clock_driver.tcl layout/paint.tcl build/la
 	$(MAGIC) layout/clock_driver.tcl </dev/null
 	test -f $@
 
+build/layout/comparator.gds: layout/comparator.tcl layout/paint.tcl build/layout/level_shifter.gds
+	rm -f $@
+	$(MAGIC) layout/comparator.tcl </dev/null
+	test -f $@
+
 build/layout/divider.gds: layout/divider.tcl layout/paint.tcl build/layout/level_shifter.gds
 	rm -f $@
 	$(MAGIC) layout/divider.tcl </dev/null
 	test -f $@
 
+# each drawn block's own configuration checks and extracts it
+DRAWN_CONFIGS := signoff/pump_core.toml signoff/comparator.toml signoff/divider.toml
+
 drc: $(LAYOUTS)
-	signoff run signoff/pump_core.toml --only drc
-	signoff run signoff/divider.toml --only drc
+	for config in $(DRAWN_CONFIGS); do signoff run $$config --only drc || exit 1; done
 
 lvs: $(LAYOUTS)
-	signoff run signoff/pump_core.toml --only lvs
-	signoff run signoff/divider.toml --only lvs
+	for config in $(DRAWN_CONFIGS); do signoff run $$config --only lvs || exit 1; done
 
 pex: $(LAYOUTS)
-	signoff extract signoff/pump_core.toml $(filter-out divider,$(BLOCKS))
+	signoff extract signoff/pump_core.toml pump_core clock_driver level_shifter
+	signoff extract signoff/comparator.toml comparator
 	signoff extract signoff/divider.toml divider
 
 plot: $(PLOTS)
