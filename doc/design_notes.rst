@@ -831,9 +831,9 @@ Design failures met while drawing:
 4. The schematic alone is now overcompensated: it gives 20.9 mV on bench
    divider_step at tt, and the trip bench's staircase trips at 8.862 V,
    95 mV below its ramp (`--schematic`, commit 7479182). Every bench that
-   holds the divider must therefore simulate its extraction:
-   benches/design/design.toml lists its layout, and
-   signoff/demand_boost.toml does not yet.
+   holds the divider must therefore simulate its extraction, and
+   benches/design/design.toml and signoff/demand_boost.toml both list its
+   layout.
 
 3.9 Comparator layout
 ---------------------
@@ -1608,7 +1608,8 @@ recovery window, on the RTL and on the netlist. On silicon run could go
 metastable and give a short pump half-cycle. run now has a companion flop,
 run_armed, on the same clear with D tied high, and run loads active and
 run_armed. Only run_armed can see the release near an edge; run reads it a
-cycle later, so the pump restarts at the second edge after a trip ends. The
+cycle later, so the pump restarted at the second edge after a trip ended
+(run_armed now takes the falling edge, 15.3). The
 bench's 31,938 checks then pass on both views (`tclsh scripts/logic.tcl`,
 commit fc3d70f). The top bench at ff_hot, on the extracted core, gives
 ripple 113.5 mV and level 8.954 V, as before (`signoff sim -j 1
@@ -2554,3 +2555,203 @@ check side by side on the eight cores. The spec check of demand_boost took
 8.4 min and its faults check 2.8 min (19.6 and 6.3 min before), and
 pump_core's spec and faults checks 2.1 and 3.2 min. The whole CI run took
 16.9 min against the 20 minutes it aims at.
+
+15. Regulation loop and the stretch ripple
+==========================================
+
+15.1 The worst trip phase (review D17)
+--------------------------------------
+
+In regulation vout falls by the load (5 uA of sink and 5 uA of divider into
+50 pF, about 0.2 mV/ns) until the comparator falls, and the sequencer then
+restarts the pump, whose half-cycles add one step each (51 to 56 mV at
+ff_hot) until the comparator rises and clears run. A burst ends at its first
+step only if that step lands far enough past the rising trip for the
+comparator to decide within the next half-cycle. The lowest level of a burst
+lies below the rising trip by the hysteresis at vout, the falling
+decision's lag and the droop over the restart. The first step therefore
+ends the burst in every trip phase if it is larger than the sum of those
+three and the overdrive that the comparator needs within a half-cycle. The
+ripple is then one step plus the spread of the bursts' lowest levels, and
+no trip phase gives two steps.
+
+The first cut missed this condition at ff_hot: 25 mV of hysteresis at vout,
+8 mV of falling lag, 21 mV of droop over a restart of two rising clock edges
+and up to 20 mV of overdrive, 74 mV against a 55 mV step. About half of its
+bursts took two steps, and the ripple was 117.4 mV (CI run of commit
+bfd1a7c) and up to 133.95 mV with vref 3 mV low (5.3). The fix cuts each
+term: a comparator about twice as fast with less hysteresis (15.2) and a
+restart half a cycle shorter (15.3). From the schematic's bench figures at
+ff_hot the sum is now at most about 52 mV: 12.7 mV of hysteresis, about
+4 mV of falling lag, 5 to 15 mV over the restart and 5 mV more where a
+burst loses its first half-cycle, and about 15 mV of overdrive for a
+decision within 17 ns. Those delays are taken from steps that start 20 mV
+below the trip at fb, which overstates the loop's case, where fb sits a few
+mV below it. The runs of 15.3 and 15.4 are the check.
+
+15.2 Comparator
+---------------
+
+The tail is three times as wide (36/2 um, 13.5 uA at tt), and the diode
+loads (1/2 um), output devices (2/2 um) and mirror (1.6/2 um) are shorter.
+The hysteresis device (0.5/5 um) gives 1.5 to 1.7 mV at fb, 11 to 13 mV at
+vout. A first try with a 2/1 um mirror was as fast but put out_h's balance
+point above the first inverter's threshold, an offset of -3.4 mV at tt and
+-6.9 mV at ff_hot. A mirror with the first cut's overdrive (1.6/2 um at three
+times the current) brings it within 0.8 mV. Loads and output devices of four
+times the area (2/4 and 4/4 um), tried against the trip sigma, doubled every
+delay (47 ns at 1 mV and 23.5 ns at 5 mV at tt) and were dropped.
+
+The next table gives the comparator's figures on its schematic at commit
+6f8e3fb (`signoff sim -j 3 --corner tt,ss_cold,ff_hot
+benches/design/design.toml cmp_delay`, and cmp_noise alike) beside the
+first cut's (same bench at commit a0e83aa, which stepped 1, 3, 8 and 10 mV).
+The delays run from a step's midpoint, 20 mV below the rising threshold, to
+cmp_out at half of vddl. The active current is VDD's, 8 to 10 mV below vref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay at 1, 2, 5, 10 mV (ns)
+     - First cut at 1, 3, 8, 10 mV (ns)
+     - Offset (mV)
+     - Hysteresis (mV)
+     - Noise at fb (uV rms)
+     - Active (uA)
+     - First cut active (uA)
+   * - tt
+     - 25.5, 19.2, 13.0, 9.5
+     - 34.5, 23.5, 16.0, 14.5
+     - 0.16
+     - 1.53
+     - 150
+     - 42.3
+     - 19.5
+   * - ss_cold
+     - 29.6, 22.0, 14.5, 10.1
+     - 39.6, 26.9, 18.5, 17.0
+     - 0.76
+     - 1.57
+     - 135
+     - 30.7
+     - 11.0
+   * - ff_hot
+     - 22.0, 17.1, 12.0, 9.0
+     - 45.0, 29.0, 19.0, 17.5
+     - -0.50
+     - 1.70
+     - 179
+     - 58.4
+     - 24.5
+
+The noise is bench cmp_noise's estimate (3.7). The hysteresis is 9.5 to
+11.6 times the noise at the three corners, and 9.2 times at
+sf_3v6_1v62_hot (1.64 mV against 179 uV), against 13.8 at least with the
+first cut, which had 2.7 to 3.1 mV. A limit cycle that sees the noise cross
+a 9-sigma hysteresis is not expected, and a crossing would only move one
+burst, because run rises only at a clock edge.
+
+15.3 Restart
+------------
+
+run_armed now takes the falling clock edge and run the next rising one, so
+the pump restarts 25 to 75 ns after cmp_out falls, against 50 to 100 ns with
+two rising edges (10.1). run_armed alone can see its clear's release inside
+its recovery window, and it has half a cycle to resolve before run samples
+it. The sequencer bench passes with it (`signoff sim signoff/demand_boost.toml
+logic`, commit 6f8e3fb). A burst that starts on the phase that ended the
+last one delivers nothing in that half-cycle, because that branch's last
+node has not been refilled, so its step comes a half-cycle later. In a
+scratch copy of the top deck at ff_hot that saves the loop's nodes (not
+committed, commit 6f8e3fb, 6 to 12 us), the restart took 26 to 75 ns and 10
+of 20 bursts lost their first half-cycle this way. Every burst ended at its
+first delivered step.
+
+15.4 Ripple on the drawn macro
+------------------------------
+
+The next table gives the top bench's ripple, level and extremes with the
+comparator of commit 6f8e3fb as its schematic (the divider's schematic of
+that commit too), and with every analog block extracted at commit cf78c04
+(`signoff sim -j 5 --corner tt,ss_cold,ff_hot signoff/demand_boost.toml
+top`, and `--corner ff_hot --at vref_level=1.197,1.203` for the other trip
+phases, 5.3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Schematic comparator and divider: ripple (mV); lowest, highest (V)
+     - Every block extracted: ripple (mV); lowest, highest (V)
+   * - tt
+     - 69.5; 8.929, 8.999
+     - 63.2; 8.934, 8.997
+   * - ss_cold
+     - 40.3; 8.941, 8.981
+     - 40.1; 8.939, 8.979
+   * - ff_hot
+     - 67.7; 8.923, 8.991
+     - 62.7; 8.919, 8.982
+   * - ff_hot, vref 1.197 V
+     - 68.9; 8.901, 8.970
+     - 69.6; 8.893, 8.962
+   * - ff_hot, vref 1.203 V
+     - 67.2; 8.946, 9.013
+     - 62.8; 8.938, 9.001
+
+The ripple is within the 100 mV stretch row in every run, against 117.4 mV
+at ff_hot and 133.95 mV with vref 3 mV low before. The wake-up is unchanged
+(3.700, 6.201 and 2.400 us at tt, ss_cold and ff_hot on both views), since
+the comparator only acts at the first trip. The crossings are in 7.1.
+
+15.5 The drawn comparator's delay, three attempts
+-------------------------------------------------
+
+The comparator's own row (signoff/comparator.toml) asks for a decision
+within 20 ns of a 5 mV step at fb, so that a pump step landing that far past
+the trip is seen inside the half-cycle that follows it. The drawn
+comparator takes 21.06, 15.75 and 20.69 ns at tt, ss_cold and ff_hot
+(extracted, commit fcc7ebc) against 12.0, 13.5 and 11.5 ns on its schematic,
+because its wiring adds 4.2 fF to out_h, 18 and 22 fF to node_a and node_b
+and 12 fF to outb_h (3.9). The row stays open in signoff/pending. The loop
+itself does not need the 20 ns: with every block extracted the ripple holds
+in every trip phase (15.4) and at every crossing (7.1).
+
+Three attempts were made, the last two on a scratch copy of the extracted netlist
+of commit cf78c04 run as a schematic on bench cmp_delay (`signoff sim
+--schematic` with a scratch configuration, build/scratch, not committed).
+
+1. The output stage drawn as a column across the row, with out_h on one
+   stripe of the out and mirror rows (3.9): 49 ns at tt with every net on a
+   channel track, 21.1 ns after.
+2. A tail 1.5 times as wide (27 um a side): 17.1 and 16.1 ns at tt and
+   ff_hot, but the hysteresis fell to 0.77 mV at tt and the falling
+   threshold at ss_cold was not found. With the hysteresis current raised
+   alike (0.5/3.3 um) the loads ran out of headroom at ss_cold, an offset of
+   7.8 mV, and the falling threshold at tt was not found.
+3. The hysteresis current steered between node_a and node_b, not dumped to
+   vss, so that its node no longer slews, with the tail 1.5 times as wide:
+   15.6 to 16.7 ns at the three corners and sf_3v6_1v62_hot, hysteresis
+   1.05 to 1.27 mV (0.5/7 um source), but an offset of 8.1 to 8.6 mV at
+   ss_cold. The steering alone, at the present tail, gave 20.0 to 20.9 ns
+   and 0.55 mV of hysteresis at ss_cold.
+
+A fourth run widened the loads, output devices and mirror 1.5 times with
+the tail (0.75, 1.5 and 1.2 um fingers) and kept the steering (0.5/7 um
+source): 17.6, 19.4 and 16.5 ns at tt, ss_cold and ff_hot and 18.0 ns at
+sf_3v6_1v62_hot, hysteresis 0.92 to 1.54 mV, offsets within 1.7 mV, and
+58.5 uA at tt against 38.0 uA. That is on the present wiring, which wider
+rows would lengthen, and it leaves 0.6 ns at ss_cold, so it was not drawn.
+
+Taking 70% of outb_h's wiring off in the same way gave 19.1 and 18.7 ns at
+tt and ff_hot, but -0.64 mV of hysteresis at ss_cold. A faster drawn
+comparator needs wider loads and output devices for the larger tail, and a
+compact placement of the pair, loads and output stage; neither is drawn.
+
+The drawn hysteresis is 1.32, 0.55 and 1.13 mV at tt, ss_cold and ff_hot
+(commit fcc7ebc) against 1.50, 1.55 and 1.58 mV on the schematic. At
+ss_cold it is four times the noise estimate of the schematic (135 uV), and
+the hysteresis at ss_cold moves with the wiring of outb_h and of the
+hysteresis node (3.9), which was not explained. The top bench at ss_cold,
+every block extracted, regulates with 40.1 mV of ripple.
