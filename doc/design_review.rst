@@ -363,11 +363,16 @@ The table below holds every finding.
        comparator: 117.6 mV at ff_hot against the 100 mV stretch row.
      - Misses the stretch row at ff_hot
      - The comparator's speed, its hysteresis and the restart after it
-       falls budgeted together for the worst trip phase, or a smaller step
-       while regulating.
-     - Not built yet. The stretch row is printed as missed, 117.4 mV at
-       ff_hot in the CI run of commit bfd1a7c, and listed in
-       signoff/pending.
+       falls budgeted together, so that the first delivered step of a
+       burst ends it in every trip phase: a tail three times as wide,
+       shorter loads and output devices, 1.5 mV of hysteresis at fb, and
+       run_armed on the falling clock edge (design notes 15).
+     - Run. Top bench with every analog block extracted (commit cf78c04):
+       63.2, 40.1 and 62.7 mV at tt, ss_cold and ff_hot, and 69.6 and
+       62.8 mV at ff_hot with vref 1.197 and 1.203 V (design notes 15.4);
+       the thirteen crossings in design notes 7.1. The drawn comparator
+       misses its own delay row (21.06 ns against 20 ns at 5 mV), listed
+       in signoff/pending with its attempts (design notes 15.5).
    * - P1
      - Once the driver is drawn, the faults that patch its schematic reach
        no simulation.

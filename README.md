@@ -136,17 +136,22 @@ It refuses a
 sign-off run whose inputs differ from the sources, and names the commit in
 every table and plot. It needs gnuplot (Debian's `gnuplot-nox`).
 
-`make layout` draws the pump core, the level shifter and the clock driver
-around three level shifters with Magic from the kit's generators, and writes
-their GDS to `build/layout/`. `make drc`, `make lvs` and `make pex` check and
-extract every drawn block with `signoff` (`signoff/pump_core.toml`), and
-`make plot` renders `doc/pump_core.png`, `doc/clock_driver.png` and
-`doc/level_shifter.png` from the GDS with KLayout's Python module
-(`$PYTHON_EXE`).
+`make layout` draws every analog block with Magic from the kit's generators
+(the pump core, the level shifter, the clock driver around three level
+shifters, the comparator and the divider, each around its own level
+shifter) and writes their GDS to `build/layout/`. `make drc`, `make lvs`
+and `make pex` check and extract them with `signoff`, each through its own
+configuration (`signoff/pump_core.toml`, `signoff/comparator.toml`,
+`signoff/divider.toml`), and `make plot` renders `doc/BLOCK.png` from each
+GDS with KLayout's Python module (`$PYTHON_EXE`).
 
 ![pump core](doc/pump_core.png)
 
 ![clock driver](doc/clock_driver.png)
+
+![comparator](doc/comparator.png)
+
+![divider](doc/divider.png)
 
 ## 3. Tools
 
@@ -165,12 +170,12 @@ The table below lists where things are.
 | Path | Content |
 |---|---|
 | spice/ | one block a file, hand-written SPICE, and the top level |
-| layout/ | Magic scripts of the pump core, clock driver and level shifter, their painting procs, and the KLayout plot script |
+| layout/ | Magic scripts of the pump core, clock driver, level shifter, comparator and divider, their painting procs, and the KLayout plot script |
 | rtl/ | the sequencer |
 | model/ | the real-number model of the macro |
 | tb/ | the sequencer's reset test and self-checking bench, the model's top and burst benches |
 | flow/ | the OpenROAD flow's configuration, constraints and driver |
-| benches/ | sign-off benches (top, trip, idle, pump_ramp, model fit), the load and its stacked sink, the junction checks of the core and the driver's output drains (typed out by junctions.tcl), and design benches |
+| benches/ | sign-off benches (top, trip, idle, pump_ramp, divider_step, model fit), the load and its stacked sink, the junction checks of the core and the driver's output drains (typed out by junctions.tcl), and design benches |
 | scripts/ | Tcl: synthesis, netlist writer, measurements, fit, bursts, plots, datasheet, test driver |
 | tests/ | tcltest tests, their cases, planted faults |
 | signoff/ | locked limits copy, configurations, pending list |
