@@ -1211,10 +1211,10 @@ with margin, so the sizes stand for now.
 
 At 10 mV of overdrive the comparator (schematic) takes 24.2 ns at ff, 3.0 V,
 125 C, 21.1 ns at ss, 3.0 V, 125 C, 23.0 ns at fs and 20.0 ns at sf with
-VDD 3.0 V, vddl 1.98 V, 125 C (bench cmp_delay, one run each, section 7.1),
+VDD 3.0 V, vddl 1.98 V, 125 C (bench cmp_delay, one run each, section 7.3),
 over the 20 ns target. A tail ratio of 8 instead of 6 gives about 19.9 ns for about 10% more
 current and a larger offset shift when hot. The ripple row, which this delay
-feeds, is met at every corner and crossing (section 7.1).
+feeds, is met at every corner and crossing (section 7.3).
 
 5.3 Trip phase runs (review D5)
 -------------------------------
@@ -1245,7 +1245,7 @@ so the phase in which the limit cycle trips. On the extracted core of commit
      - 117.84; 8.897, 9.015
 
 The 1.200 V column comes from runs without --at: ff_hot on the core of
-commit 48a7a9f, ff_3v6_cold the crossing run of section 7.1 (core of
+commit 48a7a9f, ff_3v6_cold the crossing run of section 7.3 (core of
 6a4d10e, which adds only dummy MIM units). The ripple
 row is read as the worst of these runs, 133.95 mV at ff_hot with vref
 1.197 V, inside the 200 mV limit; the 100 mV stretch row is missed there as
@@ -1338,8 +1338,136 @@ gives a figure that fails the row instead of a run with no value.
 7.1 Crossing table
 ------------------
 
-Each block's shortest bench ran once at each crossing of the specification's
-ranges, from the corners of benches/design/design.toml, with
+With every analog block drawn, the top, idle and trip benches and the
+comparator's and divider's own benches ran once at each crossing, every
+analog block extracted, the sequencer as its kit cells at transistor level
+(`signoff sim -j 7 --corner CROSSINGS benches/design/design.toml cmp_delay
+divider top idle trip`, commit cf78c04; the trip bench runs its 30 mismatch
+samples). The crossings are those of 7.3, whose table also gives the level
+shifter, clock driver and pump benches there; those blocks have not changed
+since but for the driver (12.13, which gives its bench at every crossing).
+Every run ended without error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cmp_delay: offset, hysteresis (mV); delay at 5 mV (ns)
+     - divider: trip from the ratio (V); discharge of 60 pF (us)
+     - trip: 30 samples (V); sigma (mV)
+     - idle: off current (uA)
+     - top: level, lowest, highest (V); wake (us); ripple (mV); discharge (us)
+   * - ss_3v0_hot
+     - 5.11, 0.59; 18.7
+     - 8.960; 1.26
+     - 8.923 to 9.046; 30.7
+     - 0.147
+     - 8.994, 8.966, 9.020; 4.60; 53.7; 1.03
+   * - ss_3v0_cold_rlow_chigh
+     - 6.30, 0.57; 13.9
+     - 8.960; 0.88
+     - 8.927 to 9.065; 33.4
+     - 0.119
+     - 9.005, 8.978, 9.031; 5.00; 52.3; 0.72
+   * - ff_3v0_hot
+     - -0.96, 1.21; 26.0
+     - 8.960; 1.11
+     - 8.878 to 9.012; 32.5
+     - 0.285
+     - 8.953, 8.928, 8.977; 4.35; 49.3; 0.90
+   * - ff_3v6_hot_rhigh_clow
+     - -2.95, 1.16; 25.5
+     - 8.960; 0.96
+     - 8.866 to 8.996; 31.8
+     - 0.502
+     - 8.951, 8.909, 8.995; 2.95; 85.9; 0.79
+   * - ff_3v6_cold
+     - -1.84, 1.47; 20.1
+     - 8.960; 0.71
+     - 8.871 to 9.008; 33.3
+     - 0.255
+     - 8.951, 8.911, 9.006; 3.00; 95.0; 0.58
+   * - sf_3v6_1v62_cold
+     - -1.75, 1.65; 15.9
+     - 8.960; 0.71
+     - 8.872 to 9.004; 32.2
+     - 0.134
+     - 8.942, 8.910, 8.973; 3.00; 63.6; 0.58
+   * - sf_3v6_1v62_hot
+     - -1.89, 1.29; 21.0
+     - 8.960; 0.91
+     - 8.876 to 8.999; 30.5
+     - 0.217
+     - 8.945, 8.913, 8.976; 2.65; 62.4; 0.74
+   * - sf_3v0_1v98_cold
+     - -0.48, 1.71; 21.0
+     - 8.960; 0.81
+     - 8.881 to 9.019; 33.4
+     - 0.187
+     - 8.954, 8.920, 8.989; 4.95; 68.6; 0.66
+   * - sf_3v0_1v98_hot
+     - -0.40, 1.43; 24.7
+     - 8.960; 1.11
+     - 8.885 to 9.013; 31.5
+     - 0.352
+     - 8.954, 8.929, 8.978; 4.30; 49.3; 0.89
+   * - fs_3v6_1v62_cold
+     - -0.83, 1.17; 17.5
+     - 8.960; 0.74
+     - 8.882 to 9.012; 32.0
+     - 0.116
+     - 8.954, 8.919, 9.008; 3.15; 88.8; 0.61
+   * - fs_3v6_1v62_hot
+     - -0.58, 0.85; 22.3
+     - 8.960; 0.99
+     - 8.886 to 9.008; 30.3
+     - 0.234
+     - 8.957, 8.924, 8.984; 2.70; 60.1; 0.81
+   * - fs_3v0_1v98_cold
+     - 0.44, 1.25; 22.1
+     - 8.960; 0.91
+     - 8.888 to 9.025; 33.4
+     - 0.188
+     - 8.961, 8.927, 8.994; 5.35; 67.3; 0.74
+   * - fs_3v0_1v98_hot
+     - 1.00, 0.99; 26.1
+     - 8.960; 1.27
+     - 8.895 to 9.022; 31.1
+     - 0.313
+     - 8.964, 8.938, 8.991; 4.55; 53.7; 1.02
+
+Every locked row that these benches measure holds at every crossing: level
+8.942 to 9.005 V, lowest output at least 8.909 V, highest at most 9.031 V,
+trip 3 sigma 8.846 to 9.112 V, wake-up at most 5.35 us, ripple at most
+94.96 mV, power at most 0.632 mW, power-down current at most 0.502 uA,
+discharge at most 1.03 us and device voltage at most 94.6% of rating. The
+100 mV stretch ripple holds at every crossing. Its largest value is at
+ff_3v6_cold, where the trip phases of vref 1.197 and 1.203 V give 92.7 and
+93.8 mV (`--at vref_level=1.197,1.203`, same commit). The comparator's delay
+at 5 mV exceeds its own 20 ns row at nine of the thirteen crossings (20.1
+to 26.1 ns), which the ripple does not show. At the two ss crossings with
+VDD 3.0 V its offset is 5.1 and 6.3 mV and its hysteresis 0.59 and 0.57 mV
+(15.5); the trip and level rows hold there, with the level above the other
+crossings (8.994 and 9.005 V against 8.942 to 8.953 V). No block stopped working, so no crossing was added to
+the project's configuration. The trip sigma is 30.3 to 33.4 mV on the drawn
+pair and string (7.2).
+
+7.2 Mismatch
+------------
+
+Trip bench (divider and comparator schematics), 30 samples, commit 48a7a9f
+(`signoff sim -j 1 benches/design/design.toml trip --corner C --samples 30`):
+trip level 8.900 to 9.004 V at ss_cold (sigma 27.0 mV, 3 sigma 8.881 to
+9.043 V) and 8.889 to 8.992 V at ff_hot (sigma 25.4 mV, 3 sigma 8.874 to
+9.026 V). Top bench at ff_hot with three mismatch samples (`--samples 3`,
+core of 48a7a9f): ripple 113.1 to 131.1 mV, highest output 9.000 to 9.076 V,
+lowest 8.887 to 8.945 V, wake-up 2.35 to 2.40 us, all within the limits.
+
+7.3 Crossings of the first blocks
+---------------------------------
+
+Before the comparator and the divider were drawn, each block's shortest bench
+ran once at each crossing of the specification's ranges, from the corners of benches/design/design.toml, with
 `signoff sim -j 1 benches/design/design.toml BENCH --corner CORNER` (the
 trip bench runs its 30 mismatch samples, because its rows ask for them).
 ss_3v0_hot is ss, 3.0 V, 125 C; ss_3v0_cold_rlow_chigh is ss, 3.0 V, -40 C
@@ -1484,17 +1612,6 @@ stopped working, so no crossing was added to the project's configuration.
 The cmp_delay column is that of the comparator before 3.7, and its falling
 threshold came from a ramp that read it up to 0.5 mV low; 3.7 gives the
 hysteresis of the present comparator at every crossing, 2.1 to 3.2 mV.
-
-7.2 Mismatch
-------------
-
-Trip bench (divider and comparator schematics), 30 samples, commit 48a7a9f
-(`signoff sim -j 1 benches/design/design.toml trip --corner C --samples 30`):
-trip level 8.900 to 9.004 V at ss_cold (sigma 27.0 mV, 3 sigma 8.881 to
-9.043 V) and 8.889 to 8.992 V at ff_hot (sigma 25.4 mV, 3 sigma 8.874 to
-9.026 V). Top bench at ff_hot with three mismatch samples (`--samples 3`,
-core of 48a7a9f): ripple 113.1 to 131.1 mV, highest output 9.000 to 9.076 V,
-lowest 8.887 to 8.945 V, wake-up 2.35 to 2.40 us, all within the limits.
 
 8. Extracted core against the schematic
 =======================================
@@ -2117,7 +2234,7 @@ datasheet's run), and the supply power at tt rose from 0.497 to 0.524 mW.
 12.12 Crossings of the drawn shifter and driver
 ----------------------------------------------
 
-The shifter and driver benches ran once at each crossing of section 7.1 on
+The shifter and driver benches ran once at each crossing of section 7.3 on
 the extracted blocks (`signoff sim -j 2 benches/design/design.toml BENCH
 --corner` with the thirteen crossings, working tree of commit f67e3ac,
 whose layouts are those of 5975cee; the driver with capacitance alone, the
@@ -2199,7 +2316,7 @@ taken in a fixed window and was wrong (review D12, below).
      - 4.78
      - 6.31
 
-Against the schematic figures of section 7.1 the shifter is 0.2 to 0.5 ns
+Against the schematic figures of section 7.3 the shifter is 0.2 to 0.5 ns
 slower on its rise and the non-overlap gap 0.9 to 2.0 ns wider, from the
 wiring that extraction adds.
 
