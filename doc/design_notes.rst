@@ -1463,6 +1463,12 @@ trip level 8.900 to 9.004 V at ss_cold (sigma 27.0 mV, 3 sigma 8.881 to
 core of 48a7a9f): ripple 113.1 to 131.1 mV, highest output 9.000 to 9.076 V,
 lowest 8.887 to 8.945 V, wake-up 2.35 to 2.40 us, all within the limits.
 
+With the comparator and divider drawn, the trip bench's 30 samples give a
+sigma of 31.8 mV at tt (3 sigma 8.864 to 9.054 V, CI run of commit 50b1150)
+and 30.3 to 33.4 mV at the crossings (7.1), against 21.3 mV on the first
+comparator and divider schematics (CI run of commit bfd1a7c) and 30 mV in
+the architecture's budget (16).
+
 7.3 Crossings of the first blocks
 ---------------------------------
 
@@ -2872,3 +2878,45 @@ ss_cold it is four times the noise estimate of the schematic (135 uV), and
 the hysteresis at ss_cold moves with the wiring of outb_h and of the
 hysteresis node (3.9), which was not explained. The top bench at ss_cold,
 every block extracted, regulates with 40.1 mV of ripple.
+
+16. Figures against commit a0e83aa
+==================================
+
+The README's table now comes from the CI run of commit 50b1150 (`.ci/run`
+on a clean clone with an empty HOME, 2026-12-26, 20.4 min on 8 cores, 169
+passed, 0 failed, SIGNOFF PASS for demand_boost, divider and pump_core,
+SIGNOFF OPEN for comparator with its delay row pending), with every analog
+block extracted. Against the table in the README of commit a0e83aa (CI run
+of commit bfd1a7c) the level, the extremes and their 3-sigma goals, the
+wake-up, the power, the discharge, the device voltage, the sink, the
+power-down current, the junction rows, the model's wake-up and the core's
+ramp moved by at most 1%, and the flow's hold slack by 4.3% (0.1545 to
+0.1479 ns). Two figures moved by more than 10%.
+
+- Ripple, 76.8, 70.6 and 117.4 mV to 63.2, 40.1 and 62.7 mV at tt, ss_cold
+  and ff_hot. Before, a burst often took two pump steps; now every burst
+  ends at its first delivered step (15.1 to 15.4). The ss_cold figure fell
+  the most because its smaller steps had mostly come in pairs.
+- Trip sigma, 21.3 to 31.8 mV at tt (30 samples each). The trip bench gave
+  25.7 mV on the schematics of commit 6f8e3fb, whose comparator has the
+  shorter loads of 15.2, and 34.9 mV with the divider drawn and the
+  comparator still a schematic (working tree after commit 55f9e86, `signoff
+  sim -j 3 --corner tt signoff/demand_boost.toml trip`). At the crossings it
+  is 30.3 to 33.4 mV (7.1). A sigma from 30 samples is uncertain by about
+  13%, so the split between the comparator and the drawn string was not
+  resolved (3.8 gives the divider's own spread, 9.5 mV). The 3-sigma window
+  of the trip is 8.864 to 9.054 V against 8.64 to 9.36 V, and that of the
+  output 8.824 to 9.093 V.
+
+The supply power at tt is 0.475 mW against 0.473 mW, although the
+comparator draws about 20 uA more while active (15.2): the top bench with
+the comparator and divider as schematics of commit 6f8e3fb gave 0.544 mW
+(15.4), and the drawn comparator's current at tt is 38.0 uA against 42.3 uA
+on its schematic (3.9). The rest of the difference between the two views was
+not traced.
+
+The top bench's ngspice run took 9.9, 10.1 and 9.2 min at tt, ss_cold and
+ff_hot in that run (7.9, 8.3 and 7.0 min with the comparator and divider as
+schematics), each from its deck's writing to its log's last line. The spec
+check of demand_boost took 10.2 min and its faults check 3.7 min, and the
+whole CI run 20.4 min against the 30 minutes it aims at.

@@ -29,69 +29,78 @@ loses no threshold.
 
 The datasheet, `doc/datasheet.rst`, lists every row of the specification at
 every corner in three columns (model, all blocks as schematics, sign-off with
-the drawn blocks extracted), the goals, the crossing table, the model's
-fitted parameters, 1,000 write bursts on the model, the planted faults with
-what caught them, and the plots. The table below is the sign-off column of
-the CI run of commit bfd1a7c (`.ci/run` on a clean clone with an empty HOME,
-2026-12-25, 16.9 minutes on 8 cores, 167 passed, 0 failed, SIGNOFF PASS for
-both configurations), and the datasheet and its plots were written by `make
-datasheet` in that clone from the same sign-off reports. Its top and idle
-benches simulate the pump core, the clock driver (with capacitance alone)
-and the driver's three level shifters as Magic extracts them, and the
-comparator and divider, with their own level shifters, and the sequencer's
-cells as schematics, because they are not drawn yet. The core's ramp row
-(pump_core) takes the driver with its wire resistance. All figures are from
-ngspice but the model's, which is Icarus. The limits are the
-specification's.
+the drawn blocks extracted), the goals, the drawn blocks' own rows, the
+crossing table, the model's fitted parameters, 1,000 write bursts on the
+model, the planted faults with what caught them, and the plots. The table
+below is the sign-off column of the CI run of commit 50b1150 (`.ci/run` on a
+clean clone with an empty HOME, 2026-12-26, 20.4 minutes on 8 cores, 169
+passed, 0 failed, SIGNOFF PASS for demand_boost, divider and pump_core and
+SIGNOFF OPEN for comparator), and the datasheet and its plots were written
+by `make datasheet` in that clone from the same sign-off reports. Every
+analog block is drawn, and the top, trip and idle benches simulate all of
+them as Magic extracts them (the clock driver with capacitance alone), with
+the sequencer as its kit cells at transistor level. signoff tags those rows
+"schematic" because the kit cells have no layout here; each run's cell file
+names every analog block as extracted. The core's ramp row (pump_core) takes
+the driver with its wire resistance. All figures are from ngspice but the
+model's, which is Icarus. The limits are the specification's, but those of
+the drawn blocks' own rows, which are the project's.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Regulated level, mean (V) | 8.64 to 9.36 | 8.945 | 8.955 | 8.962 | top |
-| Lowest output while regulating (V) | at least 8.64 | 8.906 | 8.919 | 8.903 | top |
-| Highest output while regulating (V) | at most 9.36 | 8.982 | 8.990 | 9.020 | top |
-| Lowest and highest output with 3 sigma of trip (V) | 8.64 to 9.36 | 8.839, 9.084 | | | top, trip |
+| Regulated level, mean (V) | 8.64 to 9.36 | 8.966 | 8.959 | 8.951 | top |
+| Lowest output while regulating (V) | at least 8.64 | 8.934 | 8.939 | 8.919 | top |
+| Highest output while regulating (V) | at most 9.36 | 8.997 | 8.979 | 8.982 | top |
+| Lowest and highest output with 3 sigma of trip (V) | 8.64 to 9.36 | 8.824, 9.093 | | | top, trip |
 | Wake-up to 2% with ready high (us) | at most 10 (stretch 5 at tt) | 3.701 | 6.201 | 2.400 | top |
-| Ripple peak-to-peak (mV) | at most 200 (stretch 100) | 76.8 | 70.6 | 117.4 | top |
-| Supply power while regulating (mW) | at most 1.0 at tt | 0.473 | | | top |
-| Disable to output below 3.6 V (us) | at most 5 | 0.702 | 0.751 | 0.696 | top |
-| Worst device voltage (% of rating, printed) | 100 | 93.1 | 93.9 | 92.2 | top |
+| Ripple peak-to-peak (mV) | at most 200 (stretch 100) | 63.2 | 40.1 | 62.7 | top |
+| Supply power while regulating (mW) | at most 1.0 at tt | 0.475 | | | top |
+| Disable to output below 3.6 V (us) | at most 5 | 0.704 | 0.753 | 0.705 | top |
+| Worst device voltage (% of rating, printed) | 100 | 93.3 | 93.8 | 92.0 | top |
 | Sink current while regulating (uA, printed) | 5, the load | 5.021 | 5.014 | 5.033 | top |
-| Largest lift drain forward bias (V, printed) | 0.3 (review D7) | 0.495 | 0.535 | 0.408 | top |
-| Largest driver output drain forward bias (V, printed) | 0.3 (review D13) | 0.144 | 0.102 | 0.190 | top |
-| Power-down current, both supplies (uA) | at most 2 at ff_hot | | | 0.498 | idle |
-| Trip level, 3 sigma of 30 samples (V) | 8.64 to 9.36 | 8.888 to 9.016 | | | trip |
-| Trip level, sigma of 30 samples (mV) | widens the window | 21.3 | | | trip |
+| Largest lift drain forward bias (V, printed) | 0.3 (review D7) | 0.494 | 0.535 | 0.408 | top |
+| Largest driver output drain forward bias (V, printed) | 0.3 (review D13) | 0.144 | 0.102 | 0.191 | top |
+| Power-down current, both supplies (uA) | at most 2 at ff_hot | | | 0.500 | idle |
+| Trip level, 3 sigma of 30 samples (V) | 8.64 to 9.36 | 8.864 to 9.054 | | | trip |
+| Trip level, sigma of 30 samples (mV) | widens the window | 31.8 | | | trip |
 | Model wake-up (us), and its error against the top bench | at most 10; error at most 10% | 3.751, 1.4% | | | model (Icarus, fitted on the extracted blocks) |
 | Failed checks of the sequencer bench | 0 | 0 | | | logic (Icarus, RTL and netlist) |
 | Unknown sequencer outputs after reset | 0 | 0 | | | logic (Icarus, RTL and netlist) |
-| Flow: routing and DRC violations; setup, hold slack (ns) | 0; at least 0 | 0; 3.227, 0.1545 | | | flow (OpenROAD, ss and ff, 5% derate) |
+| Flow: routing and DRC violations; setup, hold slack (ns) | 0; at least 0 | 0; 3.272, 0.1479 | | | flow (OpenROAD, ss and ff, 5% derate) |
 | Core ramp through the driver (us), pump_core | at most 6.2 | 3.310 | 5.586 | 2.109 | pump_ramp |
+| Comparator delay at 5 mV of overdrive (ns), comparator | at most 20 (the project's) | 21.06 | 15.75 | 20.69 | cmp_delay, open |
+| Divider error 25 ns after a 100 mV step (mV at vout), divider | -5 to 5 (the project's) | 0.67 | -0.77 | 2.31 | divider_step |
 
-Against the previous landing (the README of commit 30c4a86, CI run of
-commit 5975cee) one row moved by more than 10%, explained in design notes
-14: the supply power at tt, from 0.396 to 0.473 mW. The clock driver's
-output NMOS is now 84/0.5 in an n-tap ring on vdd, which holds each phase
-within 0.20 V of ground where it fell 0.30 to 0.48 V below it (review D13,
-design notes 12.13), and its VDD charge a cycle rose by 7 to 18%. Every
-other row moved by at most 2%, but the lift drain at ss_cold (0.503 to
-0.535 V, +6%). The wake-up at ss_cold is 6.201 us, against 5.451 us before
-the bootstrap of review D7 and 6.251 us with it. The top bench's ngspice
-run took 7.9, 8.3 and 7.0 minutes at tt, ss_cold and ff_hot, against 17.6,
-19.2 and 14.8 with the driver's wire resistance, and the whole CI run 16.9
-minutes against 31.6.
+Against the previous landing (the README of commit a0e83aa, CI run of
+commit bfd1a7c) two figures moved by more than 10%, explained in design
+notes 16. The ripple fell from 76.8, 70.6 and 117.4 mV to 63.2, 40.1 and
+62.7 mV at tt, ss_cold and ff_hot: a faster comparator with less
+hysteresis and a restart half a clock cycle shorter end every burst at its
+first delivered step (design notes 15, review D17). The stretch ripple row
+(100 mV) is now met at the three corners, at ff_hot with vref 3 mV either
+way (69.6 and 62.8 mV) and at every crossing (at most 94.96 mV, design
+notes 7.1). The trip sigma rose from 21.3 to 31.8 mV, from the comparator's
+shorter loads and from the drawn pair and string, and the 3-sigma window
+of the output widened from 8.839 to 9.084 V to 8.824 to 9.093 V. Every
+other row moved by at most 5%. The top bench's ngspice run took 9.9, 10.1
+and 9.2 minutes at tt, ss_cold and ff_hot, against 7.9, 8.3 and 7.0 with
+the comparator and divider as schematics, and the whole CI run 20.4 minutes
+against 16.9.
 
-`signoff/pending` lists what is open. The lift PMOS drains still
-forward-bias their n-wells by up to 0.535 V in the first half microsecond of
-each ramp, against the 0.3 V that review D7 asks (four attempts in design
-notes 2.10, the last a drawn well switch). The stretch ripple row (100 mV)
-is missed at ff_hot, as before, and gates nothing. The comparator and the
-divider are not drawn yet, the blocks are not yet assembled into one macro
+`signoff/pending` lists what is open. The drawn comparator takes 21.06 ns
+to decide on 5 mV of overdrive at tt, against its own 20 ns row, because of
+its wiring capacitance (three attempts in design notes 15.5); the loop's
+ripple is within the stretch row regardless. The lift PMOS drains still
+forward-bias their n-wells by up to 0.535 V in the first half microsecond
+of each ramp, against the 0.3 V that review D7 asks (four attempts in
+design notes 2.10). The blocks are not yet assembled into one macro
 layout, and the model is still fitted on the transistors' crossing times
-(review D8). The five planted faults are caught: a sequencer flop without its reset (reset
-test), phase a's output PMOS on vddl in the driver's layout (ramp row), both
-phase buffers on vddl in the driver's layout (the model's wake-up row,
-through the fit), the shifters' outputs swapped in the driver's layout (LVS)
-and the input header drawn a quarter wide (LVS).
+(review D8). The six planted faults are caught: a sequencer flop without
+its reset (reset test), phase a's output PMOS on vddl in the driver's
+layout (ramp row), both phase buffers on vddl in the driver's layout (the
+model's wake-up row, through the fit), the shifters' outputs swapped in the
+driver's layout (LVS), the input header drawn a quarter wide (LVS), and the
+divider's fb tapped one unit low in its layout (LVS).
 
 ## 2. Use
 
