@@ -2773,7 +2773,11 @@ The noise is bench cmp_noise's estimate (3.7). The hysteresis is 9.5 to
 sf_3v6_1v62_hot (1.64 mV against 179 uV), against 13.8 at least with the
 first cut, which had 2.7 to 3.1 mV. A limit cycle that sees the noise cross
 a 9-sigma hysteresis is not expected, and a crossing would only move one
-burst, because run rises only at a clock edge.
+burst, because run rises only at a clock edge. Bench cmp_noise reads the share
+of named schematic devices, so since the comparator is drawn it runs with
+`--schematic` only. On the extraction it stops with an error at every
+corner (commit e2b8cc0), so the drawn comparator has no noise figure of
+its own.
 
 15.3 Restart
 ------------
