@@ -19,17 +19,17 @@ the pump when ``en`` rises, raises ``ready`` at the first trip after 8 cycles
 of blanking, and on disable stops the clock, turns off the pump's input
 header and discharges the output through 10 kOhm and a stacked switch.
 
-The pump core, the clock driver and its three level shifters are drawn
+Every analog block is drawn by a Magic script from the kit's generators
 (``layout/pump_core.tcl``, ``layout/clock_driver.tcl``,
-``layout/level_shifter.tcl``), and their extracted netlists are what the
-sign-off benches simulate. The macro's benches take every extraction with
+``layout/level_shifter.tcl``, ``layout/comparator.tcl``,
+``layout/divider.tcl``), and their extracted netlists are what the sign-off
+benches simulate. The macro's benches take every extraction with
 capacitance alone, and the core's ramp row takes the driver with its wire
-resistance too. The comparator and divider, with their own level shifters,
-are schematics with estimated wire loads, and the sequencer is its kit cells
-at transistor level.
+resistance too. The sequencer is its kit cells at transistor level. The
+blocks are not yet joined into one macro layout.
 
-Figures in this datasheet come from: make datasheet at commit bfd1a7c, 2026-12-25. The sign-off verdicts of that
-run are SIGNOFF PASS for demand_boost and SIGNOFF PASS for pump_core, and ``signoff/pending`` lists what is still open.
+Figures in this datasheet come from: make datasheet at commit 50b1150, 2026-12-26. The sign-off verdicts of that
+run are SIGNOFF PASS for demand_boost, SIGNOFF PASS for pump_core, SIGNOFF OPEN for comparator, SIGNOFF PASS for divider, and ``signoff/pending`` lists what is still open.
 
 2. Ports
 ========
@@ -116,18 +116,17 @@ in three columns:
 - The model column is the real-number model in Icarus, fitted at that corner
   (section 6), on the rows of the top bench and the model's own wake-up row.
 - The schematic column is ngspice on the top and idle benches with every
-  block as its schematic. The schematics of the drawn blocks (pump core,
-  clock driver, level shifter) hold only their drawn devices, the netlists
-  that LVS compares, so this column carries no wire loads for them and lacks
-  the wire, MIM bottom-plate and well capacitance that their extraction
-  carries (design notes 8). The comparator and divider keep their estimated
-  wire loads.
-- The sign-off column is the sign-off run. Its ngspice benches simulate the
-  pump core, the clock driver and the driver's three level shifters as Magic
-  extracts them, with capacitance alone, wherever a bench holds them (top,
-  idle, model fit). The comparator, the divider, their own level shifters
-  and the sequencer's cells are schematics. Rows of the logic bench and the
-  flow run at no transistor corner.
+  block as its schematic. The schematics of the drawn blocks hold only their
+  drawn devices, the netlists that LVS compares, so this column carries no
+  wire loads and lacks the wire, MIM bottom-plate and well capacitance that
+  their extraction carries (design notes 8). The divider's compensation is
+  set on its extraction, so its schematic alone is overcompensated (design
+  notes 3.8).
+- The sign-off column is the sign-off run. Its ngspice benches simulate
+  every analog block as Magic extracts it, with capacitance alone, wherever
+  a bench holds it (top, trip, idle, model fit). The sequencer's cells are
+  the kit's transistors. Rows of the logic bench and the flow run at no
+  transistor corner.
 
 An empty cell was not simulated for that view. tt is 3.3 V and 27 C, ss_cold is 3.0 V and -40 C
 with high resistors and low capacitors, ff_hot is 3.6 V and 125 C with low
@@ -142,228 +141,228 @@ resistors and high capacitors.
      - Corner
      - Model
      - Schematic, every block, drawn ones without wire loads
-     - Sign-off, pump core, clock driver and its level shifters extracted
+     - Sign-off, every analog block extracted
    * - Regulated level, mean over 5 us of regulation, typical
      - at least 8.64, at most 9.36
      - V
      - tt
-     - 8.950
-     - 8.953
-     - 8.945
-   * - Regulated level, mean over 5 us of regulation, every corner
-     - at least 8.64, at most 9.36
-     - V
-     - tt
-     - 8.950
-     - 8.953
-     - 8.945
-   * - Regulated level, mean over 5 us of regulation, every corner
-     - at least 8.64, at most 9.36
-     - V
-     - ss_cold
+     - 8.956
      - 8.957
+     - 8.966
+   * - Regulated level, mean over 5 us of regulation, every corner
+     - at least 8.64, at most 9.36
+     - V
+     - tt
+     - 8.956
+     - 8.957
+     - 8.966
+   * - Regulated level, mean over 5 us of regulation, every corner
+     - at least 8.64, at most 9.36
+     - V
+     - ss_cold
      - 8.958
-     - 8.955
+     - 8.961
+     - 8.959
    * - Regulated level, mean over 5 us of regulation, every corner
      - at least 8.64, at most 9.36
      - V
      - ff_hot
-     - 8.955
-     - 8.967
-     - 8.962
+     - 8.952
+     - 8.965
+     - 8.951
    * - Lowest output while regulating
      - at least 8.64
      - V
      - tt
-     - 8.920
-     - 8.911
-     - 8.906
+     - 8.928
+     - 8.935
+     - 8.934
    * - Lowest output while regulating
      - at least 8.64
      - V
      - ss_cold
-     - 8.932
-     - 8.919
-     - 8.919
+     - 8.940
+     - 8.934
+     - 8.939
    * - Lowest output while regulating
      - at least 8.64
      - V
      - ff_hot
-     - 8.912
-     - 8.907
-     - 8.903
+     - 8.923
+     - 8.930
+     - 8.919
    * - Highest output while regulating
      - at most 9.36
      - V
      - tt
+     - 8.982
      - 8.979
-     - 8.995
-     - 8.982
+     - 8.997
    * - Highest output while regulating
      - at most 9.36
      - V
      - ss_cold
-     - 8.982
-     - 8.996
-     - 8.990
+     - 8.975
+     - 8.989
+     - 8.979
    * - Highest output while regulating
      - at most 9.36
      - V
      - ff_hot
-     - 8.997
-     - 9.026
-     - 9.020
+     - 8.980
+     - 9.006
+     - 8.982
    * - Comparator trip level referred to the output, mean +- 3 sigma of mismatch
      - at least 8.64, at most 9.36
      - V
-     - tt, 3sigma of 30 samples
+     - no corner
      - 
      - 
-     - 8.888
+     - 8.864
    * - Comparator trip level referred to the output, mean +- 3 sigma of mismatch
      - at least 8.64, at most 9.36
      - V
-     - tt, 3sigma of 30 samples
+     - no corner
      - 
      - 
-     - 9.016
+     - 9.054
    * - Sigma of the output-referred trip level (comparator offset and divider mismatch); widens vout_low and vout_high in the goals
      - printed
      - V
-     - tt, sigma of 30 samples
+     - no corner
      - 
      - 
-     - 0.02126
+     - 0.03178
    * - Enable to within 2% of the settled level with ready high
      - at most 10
      - us
      - tt
      - 3.751
-     - 3.501
+     - 3.451
      - 3.701
    * - Enable to within 2% of the settled level with ready high
      - at most 10
      - us
      - ss_cold
-     - 6.301
-     - 5.451
+     - 6.351
+     - 5.401
      - 6.201
    * - Enable to within 2% of the settled level with ready high
      - at most 10
      - us
      - ff_hot
      - 2.450
-     - 2.400
+     - 2.350
      - 2.400
    * - Wake-up at typical, stretch
      - at most 5, stretch, gates nothing
      - us
      - tt
      - 3.751
-     - 3.501
+     - 3.451
      - 3.701
    * - Output ripple peak-to-peak while regulating
      - at most 200
      - mV
      - tt
-     - 59.60
-     - 83.06
-     - 76.76
+     - 53.95
+     - 44.01
+     - 63.19
    * - Output ripple peak-to-peak while regulating
      - at most 200
      - mV
      - ss_cold
-     - 49.83
-     - 77.52
-     - 70.58
+     - 35.63
+     - 55.21
+     - 40.12
    * - Output ripple peak-to-peak while regulating
      - at most 200
      - mV
      - ff_hot
-     - 84.88
-     - 118.9
-     - 117.4
+     - 57.05
+     - 75.75
+     - 62.75
    * - Output ripple peak-to-peak while regulating, stretch
      - at most 100, stretch, gates nothing
      - mV
      - tt
-     - 59.60
-     - 83.06
-     - 76.76
+     - 53.95
+     - 44.01
+     - 63.19
    * - Output ripple peak-to-peak while regulating, stretch
      - at most 100, stretch, gates nothing
      - mV
      - ss_cold
-     - 49.83
-     - 77.52
-     - 70.58
+     - 35.63
+     - 55.21
+     - 40.12
    * - Output ripple peak-to-peak while regulating, stretch
      - at most 100, stretch, gates nothing
      - mV
      - ff_hot
-     - 84.88
-     - 118.9
-     - 117.4
+     - 57.05
+     - 75.75
+     - 62.75
    * - Power from both supplies, averaged over 5 us of regulation
      - at most 1.0
      - mW
      - tt
-     - 0.3237
-     - 0.3265
-     - 0.4734
+     - 0.3545
+     - 0.4853
+     - 0.4747
    * - Current from both supplies while disabled, after a run and its discharge
      - at most 2.0
      - uA
      - ff_hot
      - 
-     - 0.4956
-     - 0.4975
+     - 0.4967
+     - 0.5004
    * - Disable to output below 3.6 V
      - at most 5
      - us
      - tt
-     - 0.6672
-     - 0.6956
-     - 0.7022
+     - 0.6668
+     - 0.6973
+     - 0.7041
    * - Disable to output below 3.6 V
      - at most 5
      - us
      - ss_cold
-     - 0.7215
-     - 0.7487
-     - 0.7506
+     - 0.7228
+     - 0.7482
+     - 0.7534
    * - Disable to output below 3.6 V
      - at most 5
      - us
      - ff_hot
-     - 0.6642
-     - 0.6951
-     - 0.6955
+     - 0.6638
+     - 0.7014
+     - 0.7050
    * - Worst device voltage as a share of its rating (printed, not binding)
      - at most 100, stretch, gates nothing
      - %
      - tt
      - 
-     - 93.20
-     - 93.11
+     - 93.12
+     - 93.31
    * - Worst device voltage as a share of its rating (printed, not binding)
      - at most 100, stretch, gates nothing
      - %
      - ss_cold
      - 
-     - 94.05
-     - 93.85
+     - 93.95
+     - 93.82
    * - Worst device voltage as a share of its rating (printed, not binding)
      - at most 100, stretch, gates nothing
      - %
      - ff_hot
      - 
-     - 92.26
-     - 92.19
+     - 92.01
+     - 92.04
    * - Model wake-up at typical
      - at most 10
      - us
-     - tt
+     - no corner
      - 3.751
      - 
      - 3.751
@@ -394,14 +393,14 @@ resistors and high capacitors.
      - no corner
      - 
      - 
-     - 3.227
+     - 3.272
    * - Worst hold slack at the slow and fast corners, 5% derate
      - at least 0
      - ns
      - no corner
      - 
      - 
-     - 0.1545
+     - 0.1479
 
 The goals of the sign-off run, which combine rows, are the following.
 
@@ -413,179 +412,195 @@ The goals of the sign-off run, which combine rows, are the following.
      - Result
    * - vout_low_3sigma
      - pass
-     - 8.8388 (at least 8.64)
+     - 8.8239 (at least 8.64)
    * - vout_high_3sigma
      - pass
-     - 9.0839 (at most 9.36)
+     - 9.0926 (at most 9.36)
    * - model_wake_error_pct
      - pass
-     - 1.3509 (at most 10)
+     - 1.3506 (at most 10)
 
-The drawn pump path (core, driver and level shifter) has a configuration of
-its own, with one row, the core's ramp through the drawn driver, which is
-extracted there with its wire resistance.
+The drawn blocks have configurations of their own, each with its rows on
+that block alone: the pump core's ramp through the drawn driver, which is
+extracted there with its wire resistance, the comparator's delay at 5 mV of
+overdrive, and the divider's error 25 ns after a 100 mV step.
 
 .. list-table:: 
    :header-rows: 1
 
-   * - Row
+   * - Configuration
+     - Row
      - Corner
      - Value
      - Unit
      - Netlist
-   * - ramp
+   * - pump_core
+     - ramp
      - tt
      - 3.310
      - us
      - layout
-   * - ramp
+   * - pump_core
+     - ramp
      - ss_cold
      - 5.586
      - us
      - layout
-   * - ramp
+   * - pump_core
+     - ramp
      - ff_hot
      - 2.109
      - us
+     - layout
+   * - comparator
+     - delay
+     - tt
+     - 21.06
+     - ns
+     - layout
+   * - comparator
+     - delay
+     - ss_cold
+     - 15.75
+     - ns
+     - layout
+   * - comparator
+     - delay
+     - ff_hot
+     - 20.69
+     - ns
+     - layout
+   * - divider
+     - step_error
+     - tt
+     - 0.6668
+     - mV
+     - layout
+   * - divider
+     - step_error
+     - ss_cold
+     - -0.7702
+     - mV
+     - layout
+   * - divider
+     - step_error
+     - ff_hot
+     - 2.306
+     - mV
      - layout
 
 5. Crossings
 ============
 
-Each block's shortest bench also ran at thirteen crossing corners. The table
-is that of design notes 7.1, with the runs it names.
+The top, idle and trip benches and the comparator's and divider's own
+benches also ran at thirteen crossing corners with every analog block
+extracted. The table is that of design notes 7.1, with the runs it names;
+the level shifter, clock driver and pump benches at the same crossings are
+in design notes 7.3 and 12.13.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - shifter: delay rise, fall (ns); VDD leakage (nA)
-     - driver: gap (ns); shortest phase pulse, stops included (ns)
-     - cmp_delay: offset, hysteresis (mV); delay at 10 mV (ns)
-     - trip: 30 samples (V)
-     - pump: vout at 20 kOhm (V); wake (us); pass junction (V)
+     - cmp_delay: offset, hysteresis (mV); delay at 5 mV (ns)
+     - divider: trip from the ratio (V); discharge of 60 pF (us)
+     - trip: 30 samples (V); sigma (mV)
      - idle: off current (uA)
      - top: level, lowest, highest (V); wake (us); ripple (mV); discharge (us)
    * - ss_3v0_hot
-     - 1.03, 0.51; 0.38
-     - 3.80; 6.96
-     - 2.92, 2.44; 21.1
-     - 8.918 to 9.016
-     - 8.470; 4.18; 0.78
-     - 0.140
-     - 8.969, 8.923, 9.017; 4.30; 94.3; 1.02
+     - 5.11, 0.59; 18.7
+     - 8.960; 1.26
+     - 8.923 to 9.046; 30.7
+     - 0.147
+     - 8.994, 8.966, 9.020; 4.60; 53.7; 1.03
    * - ss_3v0_cold_rlow_chigh
-     - 0.89, 0.62; 0.01
-     - 3.29; 8.31
-     - 3.08, 2.73; 14.3
-     - 8.919 to 9.019
-     - 8.631; 4.21; 1.06
-     - 0.118
-     - 8.962, 8.907, 9.009; 4.35; 102.5; 0.70
+     - 6.30, 0.57; 13.9
+     - 8.960; 0.88
+     - 8.927 to 9.065; 33.4
+     - 0.119
+     - 9.005, 8.978, 9.031; 5.00; 52.3; 0.72
    * - ff_3v0_hot
-     - 0.81, 0.42; 1.71
-     - 2.75; 8.16
-     - -0.08, 2.64; 24.2
-     - 8.886 to 8.998
-     - 8.536; 3.96; 0.79
-     - 0.279
-     - 8.947, 8.886, 9.003; 4.05; 117.0; 0.89
+     - -0.96, 1.21; 26.0
+     - 8.960; 1.11
+     - 8.878 to 9.012; 32.5
+     - 0.285
+     - 8.953, 8.928, 8.977; 4.35; 49.3; 0.90
    * - ff_3v6_hot_rhigh_clow
-     - 0.60, 0.32; 2.04
-     - 2.05; 9.15
-     - -1.28, 1.98; 19.0
-     - 8.880 to 8.987
-     - 9.053; 2.70; 0.86
-     - 0.495
-     - 8.934, 8.882, 8.988; 2.85; 105.9; 0.78
+     - -2.95, 1.16; 25.5
+     - 8.960; 0.96
+     - 8.866 to 8.996; 31.8
+     - 0.502
+     - 8.951, 8.909, 8.995; 2.95; 85.9; 0.79
    * - ff_3v6_cold
-     - 0.51, 0.37; 0.01
-     - 1.61; 10.09
-     - -1.56, 2.79; 12.5
-     - 8.878 to 8.985
-     - 9.230; 2.70; 1.13
-     - 0.254
-     - 8.931, 8.877, 8.988; 2.90; 110.7; 0.57
+     - -1.84, 1.47; 20.1
+     - 8.960; 0.71
+     - 8.871 to 9.008; 33.3
+     - 0.255
+     - 8.951, 8.911, 9.006; 3.00; 95.0; 0.58
    * - sf_3v6_1v62_cold
-     - 0.68, 0.62; 0.01
-     - 2.00; 9.91
-     - -6.68, 0.66; 10.1
-     - 8.851 to 8.951
-     - 9.248; 2.73; 1.12
-     - 0.133
-     - 8.902, 8.864, 8.939; 2.85; 74.9; 0.57
+     - -1.75, 1.65; 15.9
+     - 8.960; 0.71
+     - 8.872 to 9.004; 32.2
+     - 0.134
+     - 8.942, 8.910, 8.973; 3.00; 63.6; 0.58
    * - sf_3v6_1v62_hot
-     - 0.77, 0.51; 4.15
-     - 2.38; 8.81
-     - -2.36, 0.08; 14.6
-     - 8.881 to 8.977
-     - 9.266; 2.41; 0.85
-     - 0.210
-     - 8.936, 8.899, 8.971; 2.65; 71.0; 0.74
+     - -1.89, 1.29; 21.0
+     - 8.960; 0.91
+     - 8.876 to 8.999; 30.5
+     - 0.217
+     - 8.945, 8.913, 8.976; 2.65; 62.4; 0.74
    * - sf_3v0_1v98_cold
-     - 0.62, 0.42; 0.01
-     - 2.73; 8.92
-     - -0.60, 2.98; 14.0
-     - 8.887 to 8.992
-     - 8.527; 4.53; 1.05
+     - -0.48, 1.71; 21.0
+     - 8.960; 0.81
+     - 8.881 to 9.019; 33.4
      - 0.187
-     - 8.934, 8.880, 8.984; 4.55; 103.2; 0.65
+     - 8.954, 8.920, 8.989; 4.95; 68.6; 0.66
    * - sf_3v0_1v98_hot
-     - 0.74, 0.36; 3.50
-     - 3.18; 7.76
-     - 0.24, 2.17; 20.0
-     - 8.893 to 8.997
-     - 8.535; 4.01; 0.78
-     - 0.345
-     - 8.944, 8.893, 8.995; 4.10; 102.7; 0.88
+     - -0.40, 1.43; 24.7
+     - 8.960; 1.11
+     - 8.885 to 9.013; 31.5
+     - 0.352
+     - 8.954, 8.929, 8.978; 4.30; 49.3; 0.89
    * - fs_3v6_1v62_cold
-     - 0.81, 0.59; 0.01
-     - 2.00; 9.69
-     - -1.36, 2.10; 11.0
-     - 8.885 to 8.985
-     - 9.207; 2.78; 1.12
-     - 0.114
-     - 8.940, 8.883, 8.997; 2.95; 114.3; 0.60
+     - -0.83, 1.17; 17.5
+     - 8.960; 0.74
+     - 8.882 to 9.012; 32.0
+     - 0.116
+     - 8.954, 8.919, 9.008; 3.15; 88.8; 0.61
    * - fs_3v6_1v62_hot
-     - 0.91, 0.48; 0.24
-     - 2.40; 8.51
-     - -0.04, 2.24; 17.0
-     - 8.893 to 8.994
-     - 9.242; 2.43; 0.85
-     - 0.227
-     - 8.954, 8.899, 9.008; 2.60; 109.0; 0.80
+     - -0.58, 0.85; 22.3
+     - 8.960; 0.99
+     - 8.886 to 9.008; 30.3
+     - 0.234
+     - 8.957, 8.924, 8.984; 2.70; 60.1; 0.81
    * - fs_3v0_1v98_cold
-     - 0.70, 0.37; 0.01
-     - 2.67; 8.85
-     - 0.80, 2.98; 15.5
-     - 8.894 to 9.004
-     - 8.482; 4.66; 1.04
+     - 0.44, 1.25; 22.1
+     - 8.960; 0.91
+     - 8.888 to 9.025; 33.4
      - 0.188
-     - 8.948, 8.901, 8.997; 4.70; 95.8; 0.73
+     - 8.961, 8.927, 8.994; 5.35; 67.3; 0.74
    * - fs_3v0_1v98_hot
-     - 0.82, 0.31; 0.21
-     - 3.15; 7.50
-     - 0.92, 2.80; 23.0
-     - 8.897 to 9.004
-     - 8.502; 4.08; 0.79
-     - 0.308
-     - 8.950, 8.890, 9.007; 4.15; 116.8; 1.01
+     - 1.00, 0.99; 26.1
+     - 8.960; 1.27
+     - 8.895 to 9.022; 31.1
+     - 0.313
+     - 8.964, 8.938, 8.991; 4.55; 53.7; 1.02
 
-Every row of the specification that these benches measure holds at every
-crossing: level 8.902 to 8.969 V, lowest output at least 8.864 V, highest at
-most 9.017 V, wake-up at most 4.70 us, ripple at most 117.0 mV, discharge at
-most 1.02 us, worst device voltage at most 94.6% of rating, power-down
-current at most 0.495 uA. The comparator's delay at 10 mV of overdrive
-exceeds the 20 ns budget of the architecture at the hot crossings with VDD
-3.0 V (21.1, 24.2, 23.0 and 20.0 ns); the ripple that it feeds stays within
-the limit there (94.3 to 117.0 mV), so the budget is left as it is (design
-notes 5.2). At sf, 3.6 V, vddl 1.62 V the comparator's hysteresis falls to
-0.66 mV (-40 C) and 0.08 mV (125 C), and its offset is -6.7 mV at -40 C; the
-trip, ripple and level rows hold there (ripple 74.9 and 71.0 mV). No block
-stopped working, so no crossing was added to the project's configuration.
-The cmp_delay column is that of the comparator before 3.7, and its falling
-threshold came from a ramp that read it up to 0.5 mV low; 3.7 gives the
-hysteresis of the present comparator at every crossing, 2.1 to 3.2 mV.
+Every locked row that these benches measure holds at every crossing: level
+8.942 to 9.005 V, lowest output at least 8.909 V, highest at most 9.031 V,
+trip 3 sigma 8.846 to 9.112 V, wake-up at most 5.35 us, ripple at most
+94.96 mV, power at most 0.632 mW, power-down current at most 0.502 uA,
+discharge at most 1.03 us and device voltage at most 94.6% of rating. The
+100 mV stretch ripple holds at every crossing. Its largest value is at
+ff_3v6_cold, where the trip phases of vref 1.197 and 1.203 V give 92.7 and
+93.8 mV (`--at vref_level=1.197,1.203`, same commit). The comparator's delay
+at 5 mV exceeds its own 20 ns row at nine of the thirteen crossings (20.1
+to 26.1 ns), which the ripple does not show. At the two ss crossings with
+VDD 3.0 V its offset is 5.1 and 6.3 mV and its hysteresis 0.59 and 0.57 mV
+(15.5); the trip and level rows hold there, with the level above the other
+crossings (8.994 and 9.005 V against 8.942 to 8.953 V). No block stopped working, so no crossing was added to
+the project's configuration. The trip sigma is 30.3 to 33.4 mV on the drawn
+pair and string (7.2).
 
 6. Model
 ========
@@ -608,59 +623,59 @@ each corner are the following.
      - ff_hot
    * - open-circuit voltage
      - V
-     - 13.09
-     - 11.93
-     - 14.51
+     - 13.13
+     - 11.95
+     - 14.56
    * - output resistance
      - kOhm
-     - 55.70
-     - 73.73
-     - 46.11
+     - 56.20
+     - 74.14
+     - 46.42
    * - internal charge as a capacitance
      - pF
-     - 6.845
-     - 5.617
-     - 6.651
+     - 6.788
+     - 5.796
+     - 6.533
    * - open-circuit voltage of the low-output line
      - V
-     - 8.341
-     - 7.740
-     - 13.39
+     - 8.289
+     - 8.021
+     - 13.38
    * - output resistance of the low-output line
      - kOhm
-     - 24.68
-     - 33.92
-     - 37.82
+     - 24.45
+     - 35.84
+     - 37.81
    * - output through the header alone
      - V
      - 1.431
-     - 0.8394
+     - 0.8392
      - 2.199
    * - resistance of that path
      - kOhm
-     - 2.299
-     - 3.536
-     - 1.727
+     - 2.300
+     - 3.531
+     - 1.728
    * - rising trip, referred to vout
      - V
-     - 8.958
-     - 8.970
      - 8.957
+     - 8.963
+     - 8.948
    * - falling trip, referred to vout
      - V
-     - 8.934
-     - 8.947
-     - 8.932
+     - 8.945
+     - 8.951
+     - 8.933
    * - comparator delay, rising
      - ns
-     - 18.96
+     - 21.82
      - 21.81
-     - 20.83
+     - 16.60
    * - comparator delay, falling
      - ns
-     - 16.43
-     - 16.13
-     - 36.61
+     - 25.86
+     - 9.719
+     - 0.6510
    * - divider resistance
      - MOhm
      - 1.800
@@ -668,33 +683,33 @@ each corner are the following.
      - 1.652
    * - divider capacitance at vout
      - pF
-     - 0.2817
-     - 0.2485
-     - 0.3157
+     - 0.3501
+     - 0.3175
+     - 0.3838
    * - discharge path
      - kOhm
-     - 14.89
-     - 16.09
-     - 14.76
+     - 14.90
+     - 16.10
+     - 14.77
    * - VDD current per pump output current
      - 
-     - 8.288
-     - 8.608
-     - 8.180
+     - 8.390
+     - 8.754
+     - 8.328
    * - VDD current, pump idle
      - uA
-     - 7.191
-     - 4.996
-     - 11.85
+     - 17.32
+     - 11.97
+     - 26.17
    * - vddl current, pump idle
      - uA
      - 0.9891
-     - 0.9094
-     - 1.148
+     - 0.9095
+     - 1.149
    * - wake-up of the model's top run
      - us
      - 3.751
-     - 6.301
+     - 6.351
      - 2.450
 
 The model carries the sink as a constant 5 uA, as the benches' stacked sink
@@ -725,13 +740,13 @@ the 125 C leakage bench, and runs 1,000 write bursts of 15 us enabled and
    * - ``wake_us_max``
      - 3.350
    * - ``level_v_min``
-     - 8.951
+     - 8.959
    * - ``level_v_max``
-     - 8.952
+     - 8.959
    * - ``ripple_mv_min``
-     - 74.86
+     - 50.44
    * - ``ripple_mv_max``
-     - 74.91
+     - 50.44
    * - ``midpoint_v_min``
      - 0.000005949
    * - ``midpoint_v_max``
@@ -741,9 +756,9 @@ the 125 C leakage bench, and runs 1,000 write bursts of 15 us enabled and
    * - ``mim_peak_v_max``
      - 4.026
    * - ``tdis_us_min``
-     - 0.8005
+     - 0.8021
    * - ``tdis_us_max``
-     - 0.8005
+     - 0.8022
    * - ``midpoint_last_v``
      - 0.005949
 
@@ -786,6 +801,10 @@ named must fail on it.
      - the clock driver's layout takes each phase's buffer chain from the shifter's outb_h where the schematic takes out_h, so the buffers are driven by the inverted request. LVS must catch it.
      - pump_core, lvs
      - pass: caught by lvs:clock_driver: devices wired differently in the layout: nfet_g5v0d10v5 on vss net@(-79.97,-2.285) net@(-83.42,-0.555), nfet_g5v0d10v5 on vss net@(67.87,-2.285) net@(51.26,-1.31), nfet_g5v0d10v5 on net@(-84.42,-0.685) net@(-132.21,-0.68) vss, nfet_g5v0d10v5 on net@(63.42,-0.685) net@(72.195,-0.405) vss; devices wired differently in the schematic: Xshifta/Xpdb on spare_a request_an vss, Xshifta/Xpd on drive_a0 xshifta/inb vss, Xshiftb/Xpdb on spare_b request_bn vss, Xshiftb/Xpd on drive_b0 xshiftb/inb vss
+   * - ``tests/faults/divider_tap_one_low.patch``
+     - the layout counts 14 units from vss to fb where the schematic has 15, so fb is tapped one unit too low and the ratio is 14/112 in place of 15/112 (vout about 0.64 V high at the trip). LVS must catch it.
+     - divider, lvs
+     - pass: caught by lvs:divider: Xr015 is res_high_po W=0.69 L=495 in the schematic and W=0.69 L=462 in the layout
 
 8. Plots
 ========
@@ -829,3 +848,12 @@ of its run, against the sink current measured at the output.
 .. figure:: level_shifter.png
 
    The level shifter tile, as drawn (``make plot``).
+
+.. figure:: comparator.png
+
+   The comparator around its level shifter, as drawn (``make plot``).
+
+.. figure:: divider.png
+
+   The divider, its compensation and its discharge stack, as drawn
+   (``make plot``).
