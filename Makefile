@@ -141,13 +141,15 @@ $(SHEET)/curves/done: | $(LOGIC) $(LAYOUTS)
 	signoff sim -j 4 benches/design/design.toml regulation --corner tt --at vdd=3.0,3.15,3.3,3.45,3.6 --out $(SHEET)/curves/vdd_sweep
 	touch $@
 
+# gnuplot's pngcairo terminal crashes where HOME is empty, so the plots get
+# /tmp as HOME there.
 # make -j 3 below may run a fit, the schematic runs and a sweep at once:
 # 1 + 3 + 4 ngspice threads, the machine's 8 cores.
 datasheet: $(SIGNOFF_LAST) $(PLOTS)
 	rm -rf $(SHEET) build/bursts
 	tclsh scripts/bursts.tcl build/bursts
 	$(MAKE) -j 3 $(SHEET_FITS) $(SHEET)/schematic/spec/values.csv $(SHEET)/curves/done
-	tclsh scripts/plots.tcl doc --label "$(SHEET_LABEL)" \
+	HOME=$${HOME:-/tmp} tclsh scripts/plots.tcl doc --label "$(SHEET_LABEL)" \
 	    --top-runs build/signoff/demand_boost/spec/top --curves $(SHEET)/curves \
 	    --model-wave $(SHEET)/fit/tt/spec/model/tt/model_top.dat \
 	    --transistor-wave build/signoff/demand_boost/spec/top/tt/top.dat

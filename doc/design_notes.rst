@@ -2924,3 +2924,12 @@ ff_hot in that run (7.9, 8.3 and 7.0 min with the comparator and divider as
 schematics), each from its deck's writing to its log's last line. The spec
 check of demand_boost took 10.2 min and its faults check 3.7 min, and the
 whole CI run 20.4 min against the 30 minutes it aims at.
+
+`make datasheet` in the CI clone of commit 50b1150, run with an empty HOME,
+made every run and then stopped in its plot step: gnuplot's pngcairo
+terminal crashed with a segmentation fault on the first plot, and does so on
+any plot where HOME is empty (a one-line plot of sin(x) too), but not with
+HOME=/tmp. The recipe's last two commands (scripts/plots.tcl and
+scripts/datasheet.tcl) were then run by hand in that clone with the same
+label and HOME=/tmp, from the runs the recipe had made. The Makefile now
+gives the plot step HOME=/tmp where HOME is empty.

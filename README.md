@@ -36,7 +36,10 @@ below is the sign-off column of the CI run of commit 50b1150 (`.ci/run` on a
 clean clone with an empty HOME, 2026-12-26, 20.4 minutes on 8 cores, 169
 passed, 0 failed, SIGNOFF PASS for demand_boost, divider and pump_core and
 SIGNOFF OPEN for comparator), and the datasheet and its plots were written
-by `make datasheet` in that clone from the same sign-off reports. Every
+by `make datasheet` in that clone from the same sign-off reports. Its plot
+step crashed there in gnuplot with an empty HOME, so the plot and sheet
+steps were run again by hand with the same label and HOME=/tmp (design
+notes 16); the Makefile now sets that HOME itself. Every
 analog block is drawn, and the top, trip and idle benches simulate all of
 them as Magic extracts them (the clock driver with capacitance alone), with
 the sequencer as its kit cells at transistor level. signoff tags those rows
