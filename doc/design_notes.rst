@@ -984,9 +984,10 @@ stage or the limit must change.
 
 With the output stage moved, the hysteresis at ss_cold became -0.18 mV and
 the output chattered on the slow ramps (working tree after commit fa0b68f).
-The hysteresis current is 0.11 uA, and its node carried 6.5 fF of track and
-leads coupled to outb_h and outd_h, so the steered current lagged the output
-by tens of microseconds. Without that capacitance the same netlist gave
+The hysteresis current is a fraction of a microamp (its source is 0.5/5 um
+since commit 6f8e3fb; 0.11 uA was the 0.5/6 um source's), and its node
+carried 6.5 fF of track and leads coupled to outb_h and outd_h, so the
+steered current lagged the output. Without that capacitance the same netlist gave
 1.47 mV. The three devices on the node now stand together on one short
 track (3.4 fF), which gave 0.89 mV (commit 6a3e2a0). Moving node_b's track
 away from outb_h then saved 1 ns of delay but left 0.55 mV at ss_cold

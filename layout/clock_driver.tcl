@@ -10,17 +10,7 @@
 
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
-drc off
-snap internal
-set out build/layout/clock_driver
-file delete -force $out
-file mkdir $out
-cd $out
-gds read ../level_shifter.gds
-load level_shifter
-select top cell
-set tile_box [box values]
-load clock_driver -force
+set tile_box [open_block clock_driver]
 
 # ---- row and tracks ------------------------------------------------------------
 # One row of devices on y = 0 above the vss rail, a channel of metal 2 tracks
@@ -283,13 +273,7 @@ pin vdd m3 -1.5 [expr {$top - 2.0}] 1.5 $top
 
 tracks
 
-# ring, its bottom side doubled by the vss rail in metal 2
-pring $left [expr {$floor - 1.0}] $right [expr {$top - 1.0}] 0.6 1.0
-rect m2 $left [expr {$floor - 4.0}] $right $floor
-rect via1 [expr {$left + 0.3}] [expr {$floor - 0.8}] [expr {$right - 0.3}] [expr {$floor - 0.2}]
-pin vss m2 $left [expr {$floor - 4.0}] $right [expr {$floor - 3.0}]
+rail_ring $left $floor $right $top
 
-select top cell
-writeall force
-gds write ../clock_driver.gds
+close_block clock_driver
 quit -noprompt

@@ -10,17 +10,7 @@
 
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
-drc off
-snap internal
-set out build/layout/comparator
-file delete -force $out
-file mkdir $out
-cd $out
-gds read ../level_shifter.gds
-load level_shifter
-select top cell
-set tile_box [box values]
-load comparator -force
+set tile_box [open_block comparator]
 
 # ---- row and tracks ------------------------------------------------------------
 # The output path's nets run in narrow tracks just over its short devices,
@@ -292,9 +282,9 @@ via via1 $xa $ya
 lead activeb_h $xa $ya
 
 # ---- hysteresis and the down shifter -------------------------------------------
-# The hysteresis current is 0.11 uA, so the three devices on its node stand
-# together on one short track. Each fF there holds back the steered current
-# by about 9 us per volt of swing, and 6.5 fF removed the hysteresis at
+# The hysteresis current is a fraction of a microamp, so the three devices
+# on its node stand together on one short track. Each fF there slows the
+# node by several ns per volt of swing, and 6.5 fF removed the hysteresis at
 # ss_cold.
 
 device hyst     pfet_g5v0d10v5 0.5  5   1 hyst    pbias     vdd  vdd
@@ -402,13 +392,7 @@ pin vdd m3 [expr {$xv - 1.0}] [expr {$top - 1.0}] [expr {$xv + 1.0}] $top
 
 tracks
 
-# ring, its bottom side doubled by the vss rail in metal 2
-pring $left [expr {$floor - 1.0}] $right [expr {$top - 1.0}] 0.6 1.0
-rect m2 $left [expr {$floor - 4.0}] $right $floor
-rect via1 [expr {$left + 0.3}] [expr {$floor - 0.8}] [expr {$right - 0.3}] [expr {$floor - 0.2}]
-pin vss m2 $left [expr {$floor - 4.0}] $right [expr {$floor - 3.0}]
+rail_ring $left $floor $right $top
 
-select top cell
-writeall force
-gds write ../comparator.gds
+close_block comparator
 quit -noprompt

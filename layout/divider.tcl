@@ -9,17 +9,7 @@
 
 source [file join [file dirname [file normalize [info script]]] paint.tcl]
 
-drc off
-snap internal
-set out build/layout/divider
-file delete -force $out
-file mkdir $out
-cd $out
-gds read ../level_shifter.gds
-load level_shifter
-select top cell
-set tile_box [box values]
-load divider -force
+set tile_box [open_block divider]
 
 # ---- string ------------------------------------------------------------------
 # One row of 114 res_high_po units, r0 up, a dummy at each end. Column c
@@ -252,7 +242,5 @@ lassign [dict get $node $tap] x y
 pin fb m4 [expr {$x - 0.5}] [expr {$mim_y - 0.5}] [expr {$x + 0.5}] [expr {$mim_y + 0.5}]
 pin vss m1 $left $bottom $right [expr {$bottom + 0.6}]
 
-select top cell
-writeall force
-gds write ../divider.gds
+close_block divider
 quit -noprompt

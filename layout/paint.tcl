@@ -285,3 +285,37 @@ proc tracks {{width 0.6}} {
         wire m2 [expr {[dict exists $track_w $net] ? [dict get $track_w $net] : $width}] $x1 $y $x2 $y
     }
 }
+
+# ---- blocks around the level_shifter tile ------------------------------------
+
+# Opens cell name in build/layout/name/ after reading the level_shifter tile
+# from its GDS, because Magic writes generated cells beside the layout.
+# Returns the tile's bounding box in internal units.
+proc open_block {name} {
+    drc off
+    snap internal
+    set out build/layout/$name
+    file delete -force $out
+    file mkdir $out
+    cd $out
+    gds read ../level_shifter.gds
+    load level_shifter
+    select top cell
+    set tile_box [box values]
+    load $name -force
+    return $tile_box
+}
+
+# the substrate ring with its bottom side doubled by a vss rail in metal 2
+proc rail_ring {left floor right top} {
+    pring $left [expr {$floor - 1.0}] $right [expr {$top - 1.0}] 0.6 1.0
+    rect m2 $left [expr {$floor - 4.0}] $right $floor
+    rect via1 [expr {$left + 0.3}] [expr {$floor - 0.8}] [expr {$right - 0.3}] [expr {$floor - 0.2}]
+    pin vss m2 $left [expr {$floor - 4.0}] $right [expr {$floor - 3.0}]
+}
+
+proc close_block {name} {
+    select top cell
+    writeall force
+    gds write ../$name.gds
+}
