@@ -2792,7 +2792,8 @@ logic`, commit 6f8e3fb). A burst that starts on the phase that ended the
 last one delivers nothing in that half-cycle, because that branch's last
 node has not been refilled, so its step comes a half-cycle later. In a
 scratch copy of the top deck at ff_hot that saves the loop's nodes (not
-committed, commit 6f8e3fb, 6 to 12 us), the restart took 26 to 75 ns and 10
+committed, commit 6f8e3fb, 6 to 12 us, core and driver extracted,
+comparator and divider schematics), the restart took 26 to 75 ns and 10
 of 20 bursts lost their first half-cycle this way. Every burst ended at its
 first delivered step.
 
@@ -2876,6 +2877,11 @@ Taking 70% of outb_h's wiring off in the same way gave 19.1 and 18.7 ns at
 tt and ff_hot, but -0.64 mV of hysteresis at ss_cold. A faster drawn
 comparator needs wider loads and output devices for the larger tail, and a
 compact placement of the pair, loads and output stage; neither is drawn.
+
+The junction report of the top and toggle benches (benches/junctions.inc)
+still covers the pump core and the clock driver's output drains only. The
+drawn comparator's and divider's drains in the substrate and PMOS drains
+over their n-wells are not printed yet, and signoff/pending lists them.
 
 The drawn hysteresis is 1.32, 0.55 and 1.13 mV at tt, ss_cold and ff_hot
 (commit fcc7ebc) against 1.50, 1.55 and 1.58 mV on the schematic. At
