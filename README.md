@@ -96,8 +96,9 @@ its wiring capacitance (three attempts in design notes 15.5); the loop's
 ripple is within the stretch row regardless. The lift PMOS drains still
 forward-bias their n-wells by up to 0.535 V in the first half microsecond
 of each ramp, against the 0.3 V that review D7 asks (four attempts in
-design notes 2.10). The blocks are not yet assembled into one macro
-layout, and the model is still fitted on the transistors' crossing times
+design notes 2.10). The drawn comparator's and divider's junctions are
+not yet in the top bench's junction report. The blocks are not yet
+assembled into one macro layout, and the model is still fitted on the transistors' crossing times
 (review D8). The six planted faults are caught: a sequencer flop without
 its reset (reset test), phase a's output PMOS on vddl in the driver's
 layout (ramp row), both phase buffers on vddl in the driver's layout (the
