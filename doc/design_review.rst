@@ -12,7 +12,7 @@ of the first whole circuit (commit becf3a7) five more (D1 to D5), a review of
 the drawn core and the model six more (D6 to D11), a review of the plan
 for the drawn blocks five more (P1 to P5), and a review of the landing with
 the drawn driver and the repaired core (commit 5975cee) six more (D12 to
-D17). Each finding
+D17), and a session's finding on supply order one more (D18). Each finding
 is listed with its failing case, its severity, the fix in the design and the
 test or run that covers it. The last column says whether that test or run has
 been made and where its result stands.
@@ -373,6 +373,11 @@ The table below holds every finding.
        the thirteen crossings in design notes 7.1. The drawn comparator
        misses its own delay row (21.06 ns against 20 ns at 5 mV), listed
        in signoff/pending with its attempts (design notes 15.5).
+   * - D18
+     - VDD up with vddl at 0 V: the level shifters conduct from VDD.
+     - Documents only
+     - Operating conditions: vddl in range whenever VDD is up.
+     - Not run. Stated in the README and the datasheet template.
    * - P1
      - Once the driver is drawn, the faults that patch its schematic reach
        no simulation.

@@ -122,13 +122,15 @@ configuration in `signoff/`, prints `signoff/pending`, and ends with a line
 the sequencer to sky130_fd_sc_hd cells and writes the transistor-level
 subcircuit that the benches include (`build/logic/sequencer.spice`).
 
-Operating conditions: `en` must be low for at least 3 `clk` cycles after both
-supplies are up. The system's power-on reset holds it there, because the
-sequencer's flops power up at random. A continuous enable must not last
-longer than 1 s at 125 C: each series-MIM midpoint drifts down by its tap's
-leakage at up to 0.45 V/s, and after about 1.07 s the stage-4 top MIM would
-pass its 5 V rating (review D3, design notes 2.8). At 27 C the same bench
-shows less than 1 mV/s. `make bursts` carries the drift over 1,000
+Operating conditions: `vddl` must be within 1.62 to 1.98 V whenever VDD is up.
+With `vddl` off, the level shifters conduct from VDD, so the power-down
+current holds only with both supplies up. `en` must be low for at least 3
+`clk` cycles after both supplies are up. The system's power-on reset holds it
+there, because the sequencer's flops power up at random. A continuous enable
+must not last longer than 1 s at 125 C: each series-MIM midpoint drifts down
+by its tap's leakage at up to 0.45 V/s, and after about 1.07 s the stage-4 top
+MIM would pass its 5 V rating (review D3, design notes 2.8). At 27 C the same
+bench shows less than 1 mV/s. `make bursts` carries the drift over 1,000
 repeated write bursts on the model; its result is in the datasheet.
 
 `make fit CORNER=tt` (or ss, ff, or any corner's name) fits the real-number
