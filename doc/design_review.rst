@@ -374,10 +374,11 @@ The table below holds every finding.
        misses its own delay row (21.06 ns against 20 ns at 5 mV), listed
        in signoff/pending with its attempts (design notes 15.5).
    * - D18
-     - VDD up with vddl at 0 V: the level shifters conduct from VDD.
+     - VDD up with vddl at 0 V: a level shifter output floats and the VDD
+       stage it drives conducts.
      - Documents only
      - Operating conditions: vddl in range whenever VDD is up.
-     - Not run. Stated in the README and the datasheet template.
+     - Not run; stated in the README and datasheet template.
    * - P1
      - Once the driver is drawn, the faults that patch its schematic reach
        no simulation.

@@ -123,8 +123,9 @@ the sequencer to sky130_fd_sc_hd cells and writes the transistor-level
 subcircuit that the benches include (`build/logic/sequencer.spice`).
 
 Operating conditions: `vddl` must be within 1.62 to 1.98 V whenever VDD is up.
-With `vddl` off, the level shifters conduct from VDD, so the power-down
-current holds only with both supplies up. `en` must be low for at least 3
+With `vddl` off, one output of each level shifter floats and the VDD stage
+it drives conducts, so the power-down current holds only with both supplies
+up. `en` must be low for at least 3
 `clk` cycles after both supplies are up. The system's power-on reset holds it
 there, because the sequencer's flops power up at random. A continuous enable
 must not last longer than 1 s at 125 C: each series-MIM midpoint drifts down
